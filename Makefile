@@ -1,0 +1,25 @@
+CONFIG := signoff/wailog.toml
+PYTHON ?= python3
+
+.PHONY: setup main test signoff bench clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+
+main: setup
+	signoff sim $(CONFIG) main --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# one bench at one corner while designing: make bench BENCH=thd CORNER=slow_cold
+BENCH ?= main
+CORNER ?= tt
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build spec

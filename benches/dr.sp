@@ -1,0 +1,44 @@
+Wailog dynamic range bench: signal at the THD level over integrated output noise
+.include $ROOT/ip/resonator.spice
+.include $ROOT/ip/wailog_channel.spice
+.param code=16 ipk=0 fsig=1k
+.include $ROOT/benches/fixture.inc
+
+* NOISELESS READ-OUT
+* The output current through Vmeas as a voltage, 1 V per nA.
+Hsense sense 0 Vmeas 1e9
+
+.control
+set num_threads=1
+
+* LIVE OPERATING POINT
+* Carriers of the gyrator halves from their source voltages against R0, in UT.
+op
+let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
+let carrier_a = (v(xdut.outa) - v(xdut.xcore.r0))/ut
+let carrier_b = (v(xdut.outb) - v(xdut.xcore.r0))/ut
+let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
+echo "carrier_a_ut = $&carrier_a"
+echo "carrier_b_ut = $&carrier_b"
+if live eq 0
+  echo "dead operating point, no figure"
+  quit 1
+end
+
+* SIGNAL AT THE CENTRE FREQUENCY
+ac dec 200 300 3k
+let gain = mag(v(sense))
+meas ac peak max gain
+let ipk_now = 5.16e-9*(v(tsense)+273.15)/300.15
+let signal_rms = peak*ipk_now/sqrt(2)
+set signal_text = $&signal_rms
+
+* OUTPUT NOISE 100 HZ TO 10 KHZ
+noise v(sense) Iin dec 50 100 10k
+setplot noise2
+let dr = 20*log10($signal_text / onoise_total)
+let noise_pa = 1e12*onoise_total/1e9
+echo "noise_rms_pa = $&noise_pa"
+echo "dr_db = $&dr"
+.endc
+.end

@@ -1,0 +1,50 @@
+Wailog main bench: selectivity at code 16, 1 kHz against 4 kHz
+.include $ROOT/ip/resonator.spice
+.include $ROOT/ip/wailog_channel.spice
+.param code=16 ipk=0 fsig=1k
+.include $ROOT/benches/fixture.inc
+
+.control
+set num_threads=1
+
+* LIVE OPERATING POINT
+* Carriers of the gyrator halves from their source voltages against R0, in UT.
+op
+let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
+let carrier_a = (v(xdut.outa) - v(xdut.xcore.r0))/ut
+let carrier_b = (v(xdut.outb) - v(xdut.xcore.r0))/ut
+let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
+let preamp_dc = 1e12*(v(iin) - 0.5)/1e9
+echo "carrier_a_ut = $&carrier_a"
+echo "carrier_b_ut = $&carrier_b"
+echo "preamp_dc_pa = $&preamp_dc" 
+if live eq 0
+  echo "dead operating point, no figure"
+  quit 1
+end
+
+* TEST LEVEL
+* A quarter of the conveyor bias, which follows the PTAT bias current.
+let ipk_now = 5.16e-9*(v(tsense)+273.15)/300.15
+alterparam ipk = $&ipk_now
+
+* 1 KHZ TONE
+* Five envelope time constants (2Q/w0, 0.6 ms) settle it before two periods are read.
+alterparam fsig = 1k
+reset
+tran 10u 5m 0 10u
+meas tran high1 max i(vmeas) from=3m to=5m
+meas tran low1 min i(vmeas) from=3m to=5m
+set swing1 = "$&high1"
+set trough1 = "$&low1"
+
+* 4 KHZ TONE
+alterparam fsig = 4k
+reset
+tran 2.5u 4m 0 2.5u
+meas tran high4 max i(vmeas) from=3.5m to=4m
+meas tran low4 min i(vmeas) from=3.5m to=4m
+let select = 20*log10(($swing1 - $trough1)/(high4 - low4))
+echo "select_db = $&select"
+.endc
+.end

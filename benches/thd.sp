@@ -1,0 +1,55 @@
+Wailog THD bench: transient at the centre frequency, code 16
+.include $ROOT/ip/resonator.spice
+.include $ROOT/ip/wailog_channel.spice
+.param code=16 ipk=0 fsig=1k
+.include $ROOT/benches/fixture.inc
+.option reltol=1e-4
+
+.control
+set num_threads=1
+
+* LIVE OPERATING POINT
+* Carriers of the gyrator halves from their source voltages against R0, in UT.
+op
+let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
+let carrier_a = (v(xdut.outa) - v(xdut.xcore.r0))/ut
+let carrier_b = (v(xdut.outb) - v(xdut.xcore.r0))/ut
+let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
+echo "carrier_a_ut = $&carrier_a"
+echo "carrier_b_ut = $&carrier_b"
+if live eq 0
+  echo "dead operating point, no figure"
+  quit 1
+end
+
+* CENTRE FREQUENCY
+ac dec 200 300 3k
+let gain = mag(i(vmeas))
+meas ac peak max gain
+let level = gain/peak
+meas ac low_edge when level=0.7071 rise=1
+meas ac high_edge when level=0.7071 fall=1
+let centre = sqrt(low_edge*high_edge)
+echo "fc_hz = $&centre"
+let period = 1/centre
+let settle = 10*period
+let stop = 20*period
+let step = period/400
+set fc_text = "$&centre"
+set settle_text = "$&settle"
+set stop_text = "$&stop"
+set step_text = "$&step"
+
+* TEST LEVEL
+let ipk_now = 5.16e-9*(v(tsense)+273.15)/300.15
+alterparam ipk = $&ipk_now
+alterparam fsig = $fc_text
+reset
+
+* TEN SETTLING AND TEN ANALYSED PERIODS
+tran $step_text $stop_text $settle_text $step_text
+linearize i(vmeas)
+wrdata thd_wave.txt i(vmeas)
+echo "thd_fundamental_hz = $fc_text"
+.endc
+.end

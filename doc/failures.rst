@@ -1,0 +1,85 @@
+Design failures
+===============
+
+Each entry is a failure met while building the first transistor cut, with its cause
+and the fix now in the circuit or bench.
+
+Follower at the edge of saturation
+----------------------------------
+The first integrator had a 10u/1u shunt device in its flipped follower. Node F then sat
+only 4.5 UT below OUT, and T7's drain voltage moved with the load current, so its
+V_SG and the pseudo-voltage moved with the signal. THD at the test level was 1.26 %,
+almost all second harmonic. A weak 1u/8u shunt pulls F about 0.3 V lower, and THD
+fell to 0.17 % in the same scratch run with ideal biases.
+
+NMOS mirrors gain with drain voltage
+------------------------------------
+The lv NMOS in weak inversion gains 27 % from 0.15 V to 0.8 V of drain even at
+L = 20 um (51 % at L = 4 um). The first fold mirrors had 1.57 and 1.68 times the
+intended gain, and the discharge mirrors 1.6 times, so the dc point was set by the
+errors. Every NMOS mirror that carries a signal or a copy of I_T is now a
+stacked-diode cascode, which holds the output device at the input's drain voltage.
+The lv PMOS stays within 1.5 % over its whole drain range and needs none.
+
+Current density depends on width
+--------------------------------
+At equal gate voltage a 1 um wide lv NMOS carries 1.15 nA/um and an 8 um one
+2.6 nA/um; the lv PMOS shows 3.07 nA/um at 2 um against 1.94 nA/um at 20 um. Copies
+scaled by width were off by up to a factor of 2 (an FVF sink gave 0.78 nA for
+1.72 nA). Every ratio that matters is now a count of identical units: NMOS 1u/20u
+for I_T/8 and PMOS 20u/2u for the pseudo-conductances and the k pairs.
+
+Wide single finger outside the model
+------------------------------------
+A single 48 um finger of sg13_lv_pmos carried 1 nA where four 12 um fingers carry
+69 nA, so the R0 follower lost control and R0 sat at VDD. XR2 is drawn with ng=4.
+
+Cascode gate left floating
+--------------------------
+The resonator had a port NC for the cascode gates of the I_T copies that nothing
+drove, and the copies were dead. The cascode gate is now the I_T diode node itself.
+
+Operating point from a transient op
+-----------------------------------
+A floating pin in a scratch stand-in made every .op fail and fall back to
+ngspice's transient op, which returned a non-equilibrium state with both capacitors
+near VSS. Every deck now checks the live operating point (both gyrator carriers
+within 20 % of design) before it prints a figure.
+
+Start-up clamps
+---------------
+The first high-side comparator read OUT through a device 1/1300 of a unit, so it
+could trip only with OUT above VDD and never acted. The first clamp switches were
+wide open and drove the capacitors at several hundred nA, which kicked the Q = 2
+resonator into a relaxation cycle of about 0.45 ms after power-up. The sense device
+is now 1/9 of a unit, so it trips about 3 UT above the operating point, and both
+clamps switch a current of about 1 nA limited by a bias copy.
+
+Supply-current deck printed a figure after a failed run
+-------------------------------------------------------
+After a transient stopped with "timestep too small", the first idd deck measured
+the average over the part that had run and printed 0 uA, which would have passed.
+The deck now checks that the run reached its end and that the channel is live
+there before it prints.
+
+Conveyor phase margin with the preamplifier
+-------------------------------------------
+The 2 pF of the preamplifier puts the pole of node X near 30 kHz, while the first
+compensation zero (270 kOhm with 1.35 pF) sat at 436 kHz. The stability bench found
+37.9 degrees at rest. The zero is now at 20 kHz (3 MOhm rhigh with 2.7 pF).
+
+ngspice control language
+------------------------
+In a .control block, "<" and ">" redirect input and output, so a comparison such as
+"let ok = x < 1" silently makes no vector; the decks use lt, gt and and. A vector
+from an earlier analysis is not visible after the next one, so values that must
+survive are kept in variables with set.
+
+Bias step at time zero
+----------------------
+The testbench's bias source was switched on with u(time - late), and ngspice's step
+function is not 1 at exactly zero. Every .op and .ac then ran at about half the bias
+current, the centre frequency fell from 1.12 kHz to 590 Hz, and every transient began
+with a doubling of the bias that stopped the main bench with "timestep too small".
+The carrier checks passed throughout, because the carriers are ratios of the same
+current. The source now uses the comparison (time >= late).

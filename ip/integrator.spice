@@ -1,0 +1,45 @@
+.subckt integrator VDD VSS INP INN OUT R0 RK VG VB NB NC
+
+* COMPRESSING PAIRS
+* Sources at OUT and RK: the gain exp((V(RK)-V(OUT))/UT) is exact with the bulk at VDD.
+XT1 INP INP OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u    ; k pair, 40 um2, IC < 0.1 at 12 nA
+XT2 CAP INP RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XT3 INN INN OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XT4 DM INN RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* DISCHARGE MIRROR
+* Cascoded because the lv NMOS gains 27% from 0.15 V to 0.8 V of drain even at L = 20 um.
+XT5C DM DM DL VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; small gates, pole well above f0
+XT5 DL DL VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6C CAP DM DO VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6 DO DL VSS VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* CAPACITOR
+XC1 CAP VSS cap_cmim w=32u l=62.5u    ; 4 x 3 pF units for the common-centroid layout, 12 pF for the noise
+XC2 CAP VSS cap_cmim w=32u l=62.5u
+XC3 CAP VSS cap_cmim w=32u l=62.5u
+XC4 CAP VSS cap_cmim w=32u l=62.5u
+
+* FOLLOWER
+* Flipped follower: T7 carries a fixed current, so OUT = CAP + V_SG7 whatever OUT sources.
+XT7 F CAP OUT OUT sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; well at source, no body effect in the shift
+XT8C F NC FL VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; about 20 nA, its noise moves OUT
+XT8 FL NB VSS VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps F low, T7 10 UT into saturation
+
+* START-UP CLAMPS
+* The high clamp compares OUT with the G* bias VG, a replica of the operating point, and
+* switches I_T/8 off the capacitor when OUT is 3 UT above it. Its pull-up is PMOS
+* because the lv NMOS leaks 0.65 nA at zero gate voltage at fast_hot. A stronger clamp
+* kicks the resonator into a relaxation cycle.
+XH1 HS VG OUT VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1/9 unit, 0.3 nA at the operating point
+XH2 HS HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XH3 HD HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XH4 HD VB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 3.4 nA holds HD high
+XH5 HL HD CAP VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; switch
+XH6 HL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; limits the discharge to I_T/8
+
+* The low clamp charges the capacitor from R0 once OUT falls about a threshold below R0.
+* At the operating point its V_SG is UT ln(8/3), so it leaks under 1 fA.
+XL1 CAP OUT R0 VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+.ends

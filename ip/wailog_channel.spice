@@ -1,0 +1,27 @@
+.subckt wailog_channel VDD VSS IIN IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT
+
+* BLOCKS
+Xbias VDD VSS IBIAS PREF bias
+Xdac VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PREF IT trim_dac
+Xconv VDD VSS IIN NODEA ICONV conveyor
+Xcore VDD VSS NODEA OUTA OUTB IT ICONV VG NB resonator
+Xout VDD VSS OUTA IOUT VG NB IT out_mirror
+
+* WIRE LOADS
+* Estimated at 0.15 fF/um over the routes of a 200 um x 200 um channel.
+CwIIN IIN VSS 30f
+CwIBIAS IBIAS VSS 20f
+CwPREF PREF VSS 15f
+CwIT IT VSS 20f
+CwNODEA NODEA VSS 20f
+CwICONV ICONV VSS 20f
+CwOUTA OUTA VSS 25f
+CwVG VG VSS 15f
+CwNB NB VSS 25f
+CwIOUT IOUT VSS 30f
+CwT4 TRIM4 VSS 15f
+CwT3 TRIM3 VSS 15f
+CwT2 TRIM2 VSS 15f
+CwT1 TRIM1 VSS 15f
+CwT0 TRIM0 VSS 15f
+.ends

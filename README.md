@@ -1,0 +1,75 @@
+# Wailog
+
+Wailog is one channel of a cochlear filter bank for a hearing-aid SoC front end on
+IHP SG13G2. It is a class-A log-domain resonator: a current conveyor takes the
+microphone preamplifier's signal current, two pseudo-transcapacitor integrators of
+10 pF joined by a pseudo-conductance gyrator make a band-pass of Q = 2, and an output
+mirror passes the band-pass state to the next channel's input. A 5-bit trim DAC scales
+every bias of the signal path together, so a production trim tunes the centre to
+1.000 kHz. The channel draws under 0.5 uA from 1.2 V.
+
+The technique follows the pseudo-voltage formalism of "Analogue VLSI Emulation of the
+Cochlea" (Fragniere, 1998), sections 5.2 to 5.4. A weak-inversion PMOS with its bulk
+at VDD and its source on a node carries I exp((V - V(R0))/UT), a pseudo-conductance.
+Each integrator charges its capacitor through a compressing PMOS pair whose gain is
+exp((V(RK) - V(OUT))/UT), so the pseudo-voltage of OUT integrates the difference of
+its input currents with C* = k C UT/V0. The centre frequency is
+w0 = I_G/(k C UT) and the quality factor is I_G/I_Q, a count of identical units.
+
+## Block diagram
+
+```
+          IBIAS 20 nA PTAT        TRIM[4:0]
+                |                     |
+           +----v----+  PREF   +------v-----+  I_T(code)   +-----------------------------+
+           |  bias   |-------->|  trim_dac  |------------->| resonator                   |
+           +---------+         +------------+              |  I_T/8 units: I_G, I_A0,    |
+                                                           |  I_B0, conveyor bias        |
+  IIN  +-----------+  i_in/4                               |  R0 = VDD - UT ln 48        |
+ ----->| conveyor  |-------------------------------------->|  RK = R0 - UT ln 8 (k = 8)  |
+       +-----------+                                       |  integrator A, damping      |
+                                                           |  integrator B, gyrator     |
+                                                           +--------------+--------------+
+                                                                   OUTA   |  VG, NB, IT
+                                                           +--------------v--------------+  IOUT
+                                                           | out_mirror: G_o*, carrier   |------> next
+                                                           | removal                     |        channel
+                                                           +-----------------------------+
+```
+
+| block | file | ports |
+|---|---|---|
+| wailog_channel | ip/wailog_channel.spice | VDD VSS IIN IBIAS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IOUT |
+| bias | ip/bias.spice | VDD VSS IBIAS PREF |
+| trim_dac | ip/trim_dac.spice | VDD VSS TRIM4..TRIM0 PREF IT |
+| conveyor | ip/conveyor.spice | VDD VSS X OUT IB |
+| integrator | ip/integrator.spice | VDD VSS INP INN OUT R0 RK VG VB NB NC |
+| resonator | ip/resonator.spice | VDD VSS IN OUTA OUTB IT ICONV VG NB |
+| out_mirror | ip/out_mirror.spice | VDD VSS VA IOUT VG NB IT |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+```
+make main    # installs the Python packages and runs the main bench at tt
+make test    # installs the Python packages and runs the tests
+```
+
+`make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner while designing.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of the machine image, together with
+ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT`. `signoff run signoff/wailog.toml`
+runs every bench at tt, slow_cold and fast_hot and holds each figure to the
+specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+`.ci/run` runs the tests and `signoff run` on each configuration, then prints
+`signoff/pending`, which lists every row not met yet and every part not built yet.
+
+## Documents
+
+- doc/design_review.rst: the failing cases of the plan's review and what covers them.
+- doc/failures.rst: the design failures met, with cause and fix.
