@@ -44,7 +44,7 @@ class Loop:
 
 
 LOOPS = (
-    Loop("conveyor", "conveyor", "F", ("XM2A", "XM2B", "XM2C", "XM2D", "XM3"), "xdut.xconv"),
+    Loop("conveyor", "conveyor", "F", ("XM2A", "XM2B", "XM2C", "XM2D", "XM2E", "XM3"), "xdut.xconv"),
     Loop("fvfa", "integrator", "F", ("XT9",), "xdut.xcore.xa"),
     Loop("fvfb", "integrator", "F", ("XT9",), "xdut.xcore.xb"),
     Loop("r0", "resonator", "FR", ("XR3",), "xdut.xcore"),

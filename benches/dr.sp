@@ -34,11 +34,13 @@ let signal_rms = peak*ipk_now/sqrt(2)
 set signal_text = $&signal_rms
 
 * OUTPUT NOISE 100 HZ TO 10 KHZ
-noise v(sense) Iin dec 50 100 10k
+* The last argument keeps the integrated contribution of every device for the group shares.
+noise v(sense) Iin dec 50 100 10k 100000
 setplot noise2
 let dr = 20*log10($signal_text / onoise_total)
 let noise_pa = 1e12*onoise_total/1e9
 echo "noise_rms_pa = $&noise_pa"
 echo "dr_db = $&dr"
+print all > noise_contrib.txt
 .endc
 .end

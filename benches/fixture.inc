@@ -4,9 +4,10 @@
 .param vstart={vdd} tramp=10u late=0
 
 * SUPPLIES
-* vdut feeds the channel and its bias current. A power-up bench sets vstart=0 and runs with uic.
+* vdut feeds the channel and its bias current. A power-up bench sets vstart=0, so the
+* operating point is the unpowered one and the transient ramps the supply.
 Vdd vdd 0 {vdd}
-Vdut vdut 0 dc {vdd} pwl(0 {vstart} {tramp} {vdd})
+Vdut vdut 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
 
 * TEMPERATURE PROBE: v(tsense) is the run temperature in C
 Btemp tsense 0 V=temper

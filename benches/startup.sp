@@ -19,28 +19,33 @@ if live eq 0
   echo "dead operating point, no figure"
   quit 1
 end
-set cap_a_op = "$&v(xdut.xcore.xa.cap)"
-set cap_b_op = "$&v(xdut.xcore.xb.cap)"
-set iout_op = "$&i(vmeas)"
-set supply = "$&v(vdd)"
-* IOUT's own dc is near zero, so it is held to 2% of its carrier, 6 units of I_T/8.
-let carrier_out = 6*1.72e-9*(v(tsense)+273.15)/300.15
-set iout_tol = "$&carrier_out"
+let cap_a = v(xdut.xcore.xa.cap)
+let cap_b = v(xdut.xcore.xb.cap)
+let iout = i(vmeas)
+let supply_now = v(vdd)
+* IOUT's own dc is near zero, so it is held to 2 % of its carrier, 4 units of I_T/8.
+let carrier_out = 4*1.76e-9*(v(tsense)+273.15)/300.15
+set cap_a_op = $&cap_a
+set cap_b_op = $&cap_b
+set iout_op = $&iout
+set iout_carrier = $&carrier_out
+set supply = $&supply_now
 
 let worst = 0
 let unsettled = 0
 
 * CASES
-* 1 to 5: supply held, both capacitors from VSS to VDD. 6: supply ramp over 1 ms.
-* 7: bias current 1 ms late.
+* The transient starts from an operating point with both capacitors held at the start
+* voltage. 1 to 5: supply held, capacitors from VSS to VDD. 6: unpowered, supply ramp
+* over 1 ms. 7: bias current 1 ms late.
 foreach case 1 2 3 4 5 6 7
   alterparam vstart = $supply
+  alterparam tramp = 10u
   alterparam late = 0
+  alterparam vcap = 0
   if $case le 5
     let start = ($case - 1)/4*$supply
     alterparam vcap = $&start
-  else
-    alterparam vcap = 0
   end
   if $case eq 6
     alterparam vstart = 0
@@ -50,25 +55,33 @@ foreach case 1 2 3 4 5 6 7
     alterparam late = 1m
   end
   reset
-  tran 50u 24m 0 50u uic
+  tran 10u 22m 0 10u
+  let stop = time[length(time)-1]
+  * A PSP convergence stop is retried once with a finer step before the case counts as failed.
+  if stop lt 21.99e-3
+    echo "case $case stopped at $&stop s, run again with a 2 us step"
+    reset
+    tran 2u 22m 0 2u
+    let stop = time[length(time)-1]
+  end
   let err_a = abs(v(xdut.xcore.xa.cap) - $cap_a_op) - 0.02*abs($cap_a_op)
   let err_b = abs(v(xdut.xcore.xb.cap) - $cap_b_op) - 0.02*abs($cap_b_op)
-  let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_tol
+  let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_carrier
   let err = err_a
   let err = (err_b gt err)*err_b + (err_b le err)*err
   let err = (err_o gt err)*err_o + (err_o le err)*err
-  meas tran err_end find err at=24m
+  let err_end = err[length(err)-1]
   let settle = -1
   meas tran settle when err=0 cross=last
-  if err_end gt 0
+  if (err_end gt 0) or (stop lt 21.99e-3)
     let unsettled = unsettled + 1
-    echo "case $case never settles"
+    echo "case $case does not settle by the end of the run"
   else
     if settle lt 0
       let settle = 0
     end
     let settle_case = settle*1e3
-    echo "settle_case$case\_ms = $&settle_case"
+    echo "case $case settles in $&settle_case ms"
     if settle_case gt worst
       let worst = settle_case
     end

@@ -83,3 +83,18 @@ current, the centre frequency fell from 1.12 kHz to 590 Hz, and every transient 
 with a doubling of the bias that stopped the main bench with "timestep too small".
 The carrier checks passed throughout, because the carriers are ratios of the same
 current. The source now uses the comparison (time >= late).
+
+References out of saturation when hot
+-------------------------------------
+The first R0 and RK followers had 2u/2u shunts. At 70 C their V_SG fell, FK rose, and
+XK2 had only 2.2 UT of drain voltage, so RK rose, k fell by 11 % and the centre
+frequency drifted 13 % from 27 C to 70 C (k_shift 2.09 UT at 27 C, 2.00 UT at 70 C).
+Weak 1u/8u shunts keep XK2 and XR2 in saturation, and k_shift is 2.099 UT at both
+temperatures.
+
+Tolerances for the PSP devices
+------------------------------
+With abstol at 1e-15 the operating point at 0 C fell back to a transient op, and the
+start-up transients stopped with "timestep too small" at smooth points, always naming
+node iin. No circuit change moved these stops. abstol at 1e-12 with reltol 1e-4
+converges at 0 C and 70 C and runs the start-up cases; gmin stays at 1e-15.

@@ -1,0 +1,41 @@
+import os
+
+import pytest
+
+from analysis import noise_groups
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def test_known_shares():
+    shares = noise_groups.group_shares(noise_groups.read_contributions(os.path.join(CASES, "noise_contrib.txt")))
+    assert shares["follower"] == pytest.approx(50.0)
+    assert shares["capacitor_side"] == pytest.approx(30.0)
+    assert shares["references"] == pytest.approx(20.0)
+    assert shares["conveyor"] == 0
+
+
+def test_shares_follow_power_not_amplitude():
+    totals = {"xdut.xcore.xa.xt7": 3.0 ** 2, "xdut.xcore.xb.xt2": 4.0 ** 2}
+    shares = noise_groups.group_shares(totals)
+    assert shares["follower"] == pytest.approx(36.0)
+    assert shares["capacitor_side"] == pytest.approx(64.0)
+
+
+def test_missing_report(tmp_path):
+    with pytest.raises(noise_groups.NoiseReportError, match="no noise report"):
+        noise_groups.read_contributions(str(tmp_path / "absent.txt"))
+
+
+def test_report_without_devices(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("onoise_total = 1.0e-02\n")
+    with pytest.raises(noise_groups.NoiseReportError, match="no device"):
+        noise_groups.read_contributions(str(path))
+
+
+def test_garbled_value(tmp_path):
+    path = tmp_path / "nan.txt"
+    path.write_text("onoise_total_n.xdut.xcore.xa.xt7.nsg13_lv_pmos = nan\n")
+    with pytest.raises(noise_groups.NoiseReportError, match="bad contribution"):
+        noise_groups.read_contributions(str(path))
