@@ -5,8 +5,9 @@ Wailog dynamic range bench: signal at the THD level over integrated output noise
 .include $ROOT/benches/fixture.inc
 
 * NOISELESS READ-OUT
-* The output current through Vmeas as a voltage, 1 V per nA.
-Hsense sense 0 Vmeas 1e9
+* The output current through Vmeas as a voltage, 1 mV per nA. A larger gain swings this
+* node to kilovolts during gmin stepping and the operating point fails.
+Hsense sense 0 Vmeas 1e6
 
 .control
 set num_threads=1
@@ -17,6 +18,8 @@ op
 let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
 let carrier_a = (v(xdut.outa) - v(xdut.xcore.r0))/ut
 let carrier_b = (v(xdut.outb) - v(xdut.xcore.r0))/ut
+* A failed op leaves these vectors undefined, so live starts at 0.
+let live = 0
 let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
 echo "carrier_a_ut = $&carrier_a"
 echo "carrier_b_ut = $&carrier_b"
@@ -38,7 +41,7 @@ set signal_text = $&signal_rms
 noise v(sense) Iin dec 50 100 10k 100000
 setplot noise2
 let dr = 20*log10($signal_text / onoise_total)
-let noise_pa = 1e12*onoise_total/1e9
+let noise_pa = 1e12*onoise_total/1e6
 echo "noise_rms_pa = $&noise_pa"
 echo "dr_db = $&dr"
 print all > noise_contrib.txt

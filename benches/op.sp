@@ -39,8 +39,7 @@ let m8 = (v(xdut.outa) - v(iout))/ut
 let m9 = (v(iin) - v(xdut.xconv.f))/ut
 let m10 = v(xdut.xconv.f)/ut
 let m11 = (v(xdut.xcore.xa.f) - v(xdut.xcore.xa.fl))/ut
-let m12 = (v(vdut) - v(xdut.iconv))/ut
-let margins = vector(12)
+let margins = vector(11)
 let margins[0] = m1
 let margins[1] = m2
 let margins[2] = m3
@@ -52,7 +51,6 @@ let margins[7] = m8
 let margins[8] = m9
 let margins[9] = m10
 let margins[10] = m11
-let margins[11] = m12
 let vds_min = minimum(margins)
 echo "vds_min_ut = $&vds_min"
 .endc

@@ -14,6 +14,8 @@ op
 let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
 let carrier_a = (v(xdut.outa) - v(xdut.xcore.r0))/ut
 let carrier_b = (v(xdut.outb) - v(xdut.xcore.r0))/ut
+* A failed op leaves these vectors undefined, so live starts at 0.
+let live = 0
 let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
 if live eq 0
   echo "dead operating point, no figure"

@@ -1,5 +1,4 @@
 Wailog trim DAC and bias reference bench
-* vdd comes from the corner header
 
 .param code=16
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}

@@ -98,3 +98,13 @@ With abstol at 1e-15 the operating point at 0 C fell back to a transient op, and
 start-up transients stopped with "timestep too small" at smooth points, always naming
 node iin. No circuit change moved these stops. abstol at 1e-12 with reltol 1e-4
 converges at 0 C and 70 C and runs the start-up cases; gmin stays at 1e-15.
+
+Copies of I_T at fast_hot
+-------------------------
+At ff and 70 C the 1u/20u NMOS unit carries its I_T/8 at about 50 mV of V_GS, so the
+bottom devices of the cascoded copies sit at 1.7 UT of drain voltage, where the small
+V_GS shift of the output cascodes moves their current. Every copy ran 9 % above the
+reference, and the fold mirrors of the gyrator 15 % below unity, so the carriers left
+their windows at fast_hot. A 0.5u/100u unit put the copies within 1 %, but the folds
+were not mended by the same change and the operating point at 0 C stopped converging,
+so the change was taken back. The fast_hot rows stay open in signoff/pending.

@@ -1,5 +1,3 @@
-* Bias block of the Wailog channel.
-
 .subckt bias VDD VSS IBIAS PREF
 
 * REFERENCE

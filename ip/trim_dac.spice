@@ -1,5 +1,3 @@
-* Five-bit current-steering trim DAC of the Wailog bias.
-
 .subckt trim_dac VDD VSS TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 PREF IT
 
 * BIT INVERTERS
