@@ -21,23 +21,23 @@ Figures named here come from the runs listed in the README's results table.
      - serious
      - Sink I_B0 (3 units of I_T/8) on integrator B and I_A0 (2 units) added to node
        A's input, both copies of I_T.
-     - Every deck prints both gyrator carriers as (V(OUT) - V(R0))/UT and stops
-       without a figure outside 20 % of design; the damping and G_o* read node A.
+     - The op bench's own rows carrier_a and carrier_b at every corner; every deck
+       stops without a figure outside 20 % of design. The damping and G_o* read node A.
        main_tt.
    * - R2
      - With the input as node A's only dc supply, the test peak could not give
        m = 0.4 on every carrier, and m reached 1.1 at code 0.
      - serious
-     - Carriers from I_A0 and I_B0, the signal scaled by N = 4 in the conveyor, every
-       bias a copy of I_T(code); designed m = 0.5 (0.43 on the B-to-A half).
+     - Carriers from I_A0 and I_B0, the signal scaled by N = 5 in the conveyor, every
+       bias a copy of I_T(code); designed m = 0.6 on node A and 0.5 on the B-to-A half.
      - thd at code 16. The swing of each carrier at codes 0 and 31 is not run yet
        and is listed in signoff/pending.
    * - R3
      - A 10 MOhm preamplifier returned to VSS drew more dc from IIN than the
        conveyor's bias.
      - serious
-     - 1 GOhm || 2 pF returned to 0.5 V, with V_X held near 0.42 V.
-     - main prints the source resistor's current (preamp_dc_pa) at each corner.
+     - 1 GOhm || 2 pF returned to 0.5 V, with V_X held near 0.42 V at tt.
+     - The op bench's own row preamp_dc at every corner.
    * - R4
      - Five loop nodes at 50 f0 lift Q to 2.4 to 2.5.
      - serious
@@ -70,15 +70,15 @@ Figures named here come from the runs listed in the README's results table.
        output stage.
      - serious
      - gamma <= 12 with the output apart, k = 8, m = 0.5, I_o = 2 I_G.
-     - dr. The noise share by device group is not printed yet and is listed in
-       signoff/pending.
+     - dr prints the share of the integrated noise of each device group
+       (noise_share_*_pct).
    * - R9
      - Cascode margins from PTAT current through rhigh spread 1.56:1 over corners.
      - moderate
      - Margins from UT ln N: R0 = VDD - UT ln 48 and RK = R0 - UT ln 8 by current
        density ratios; rhigh only sets the conveyor's zero.
-     - The least V_DS/UT of the saturating devices is not printed yet and is listed
-       in signoff/pending.
+     - The op bench's own row saturation: the least V_DS/UT of the saturating devices
+       at every corner. It misses at fast_hot and is listed in signoff/pending.
    * - R10
      - An input resistance of 1 % of the source needed 40 nA, and the loop was only
        checked at rest.

@@ -108,3 +108,23 @@ reference, and the fold mirrors of the gyrator 15 % below unity, so the carriers
 their windows at fast_hot. A 0.5u/100u unit put the copies within 1 %, but the folds
 were not mended by the same change and the operating point at 0 C stopped converging,
 so the change was taken back. The fast_hot rows stay open in signoff/pending.
+
+Dynamic range under 40 dB
+-------------------------
+The dynamic range is the row that the first cut misses at every corner. Three attempts
+are recorded, each from the dr bench at tt, with the noise shares that it prints:
+
+- m = 0.5 with 10 pF and a follower and R0 reference at one unit each gave 33.2 dB.
+  The follower (26.5 %), the R0 reference (28.9 %) and the capacitor-side devices
+  (21.6 %) carried most of the noise, and every one of them reaches the output in
+  proportion to the output carrier.
+- m = 0.75, with about six times the follower current and four times the R0 reference
+  current, gave 38.7 dB, but THD rose from 0.27 % to 0.87 %.
+- m = 0.6 on node A (0.5 on the B-to-A half), 12 pF, twice that follower current: 37.1 dB
+  at tt and 37.8 dB at slow_cold, THD 0.52 %. The capacitor-side devices now carry
+  32 % of the noise, the references 15 %, the compressors 10 % and the bias and DAC
+  10 %.
+
+The capacitor side alone, at this m and C, allows about 41 dB, so 40 dB needs both a
+quieter bias path and either more capacitance than the plan's 12 pF or a larger m at
+a THD near the limit. The row stays open with its best figure.

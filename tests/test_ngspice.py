@@ -13,9 +13,14 @@ HAVE_NGSPICE = shutil.which("ngspice") is not None and MODELS.is_dir()
 HAVE_CHANNEL = (ROOT / "ip" / "wailog_channel.spice").is_file() and (ROOT / "ip" / "resonator.spice").is_file()
 
 
+LEAF_CELLS = ("bias", "trim_dac", "conveyor", "integrator", "out_mirror")
+
+
 def bench_files(tmp_path, header, ip_dir=ROOT / "ip", run="run"):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text("* no leaf cells\n")
+    if not netlist.exists():
+        cells = [ROOT / "ip" / f"{cell}.spice" for cell in LEAF_CELLS]
+        netlist.write_text("".join(path.read_text() + "\n" for path in cells if path.is_file()))
     return BenchFiles(header, netlist, ip_dir, ROOT / "benches" / "fixture.inc", tmp_path / run, 27.0)
 
 
@@ -29,7 +34,7 @@ def mismatch_header(tmp_path, seed):
         ("cornerDIO.lib", "dio_tt"),
     ]
     lines = [f".lib {MODELS / name} {section}" for name, section in sections]
-    lines += [f".option seed={seed} gmin=1e-15 abstol=1e-15", ".temp 27", ".param vdd=1.2"]
+    lines += [f".option seed={seed} gmin=1e-15 abstol=1e-12 reltol=1e-4 method=gear", ".temp 27", ".param vdd=1.2"]
     header = tmp_path / f"header_{seed}.spice"
     header.write_text("* tt with mismatch\n" + "\n".join(lines) + "\n")
     return header

@@ -25,7 +25,7 @@ w0 = I_G/(k C UT) and the quality factor is I_G/I_Q, a count of identical units.
            |  bias   |-------->|  trim_dac  |------------->| resonator                   |
            +---------+         +------------+              |  I_T/8 units: I_G, I_A0,    |
                                                            |  I_B0, conveyor bias        |
-  IIN  +-----------+  i_in/4                               |  R0 = VDD - UT ln 48        |
+  IIN  +-----------+  i_in/5                               |  R0 = VDD - UT ln 48        |
  ----->| conveyor  |-------------------------------------->|  RK = R0 - UT ln 8 (k = 8)  |
        +-----------+                                       |  integrator A, damping      |
                                                            |  integrator B, gyrator     |
@@ -49,7 +49,42 @@ w0 = I_G/(k C UT) and the quality factor is I_G/I_Q, a count of identical units.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/wailog.toml` on commit d70d248
+(2026-12-20), on the schematic with estimated wire loads. Nothing is extracted yet, and
+the model does not exist yet. Rows that are missed stand in `signoff/pending` with
+their reasons.
+
+| row | limit | worst | where | least | greatest | status |
+|---|---|---|---|---|---|---|
+| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.26 dB | tt | | | met |
+| main | >= 10 dB | | | | | open: no figure at fast_hot |
+| fc_trimmed | <= 3 % | 0.358 % | slow_cold | 0.081 % | 0.358 % | met |
+| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.161 % | tt sample 29 | 0.162 % | 1.161 % | met |
+| fc_untrimmed, code 16 | reported | | | 914 Hz | 1411 Hz | reported |
+| fc_untrimmed_mismatch | reported | | | 820 Hz | 1144 Hz | reported |
+| trim_below | >= 8 % | -0.08 % | fast_hot | -0.08 % | 41.6 % | open |
+| trim_below_mismatch | >= 8 % | 26.7 % | tt sample 14 | 26.7 % | 47.5 % | met |
+| trim_above | >= 8 % | 22.3 % | slow_cold | 22.3 % | 78.3 % | met |
+| trim_above_mismatch | >= 8 % | 9.67 % | tt sample 23 | 9.67 % | 53.0 % | met |
+| q_trimmed | 1.7 to 2.3 | 0.70 | fast_hot | 0.70 | 2.17 | open |
+| thd | <= 1 % | | | | | open: no figure at fast_hot |
+| dr | >= 40 dB | | | | | open: no figure at fast_hot, 37.1 dB at tt in a single-corner run |
+| idd | <= 0.5 uA | 0.252 uA | tt | | | met |
+| drift | <= 5 % | 21.6 % | fast_hot | 0.64 % | 21.6 % | open |
+| stability | >= 45 deg | | | | | open: no figure at fast_hot |
+| startup | <= 20 ms | | | | | open: runs stop numerically |
+| model_fc | <= 2 % | | | | | not built |
+
+At tt alone, single-bench runs on the same netlists (`signoff sim signoff/wailog.toml
+BENCH --corner tt`) give THD 0.52 %, a least phase margin of 49.4 degrees and a dynamic
+range of 37.1 dB.
+
+The rows of our own hold the operating point that every figure assumes: both gyrator
+carriers within 20 % of design, V_X between 0.35 V and 0.75 V, the preamplifier's dc
+under 2 % of I_in, IOUT's dc under 10 % of I_in, every saturated device at 5 UT or more,
+and the trim DAC monotonic with a span of 59/28. All of them hold at tt and slow_cold.
+At fast_hot the B-to-A carrier, V_X, IOUT's dc and the least V_DS miss, and the benches
+that check the live operating point print no figure there.
 
 ## Commands
 
