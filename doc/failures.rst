@@ -125,6 +125,7 @@ are recorded, each from the dr bench at tt, with the noise shares that it prints
   32 % of the noise, the references 15 %, the compressors 10 % and the bias and DAC
   10 %.
 
-The capacitor side alone, at this m and C, allows about 41 dB, so 40 dB needs both a
-quieter bias path and either more capacitance than the plan's 12 pF or a larger m at
-a THD near the limit. The row stays open with its best figure.
+The capacitor side alone, at this m and C, allows about 42 dB. Reaching 40 dB needs the
+other sources cut to about a quarter of their present noise power, or more capacitance
+than the plan's 12 pF, or a larger m at a THD near the limit. The row stays open with
+its best figure.
