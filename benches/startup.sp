@@ -59,13 +59,6 @@ foreach case 1 2 3 4 5 6 7
   reset
   tran 10u 22m 0 10u
   let stop = time[length(time)-1]
-  * A PSP convergence stop is retried once with a finer step before the case counts as failed.
-  if stop lt 21.99e-3
-    echo "case $case stopped at $&stop s, run again with a 2 us step"
-    reset
-    tran 2u 22m 0 2u
-    let stop = time[length(time)-1]
-  end
   let err_a = abs(v(xdut.xcore.xa.cap) - $cap_a_op) - 0.02*abs($cap_a_op)
   let err_b = abs(v(xdut.xcore.xb.cap) - $cap_b_op) - 0.02*abs($cap_b_op)
   let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_carrier

@@ -1,12 +1,10 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from analysis.loopgain import LoopGainError, loop_gain, phase_margin, raw_vector, read_raw
 
-CASES = Path(__file__).resolve().parent / "cases"
 FREQUENCY = np.logspace(1, 8, 141)
 
 
@@ -192,15 +190,28 @@ def test_bad_injection_raises():
 
 # RAW FILES
 
-def test_read_ac_raw():
-    vectors = read_raw(CASES / "loop_ac.raw")
+# ngspice ascii raw output of a resistor divider and a three-point sweep, written by
+# each test into its own folder.
+AC_RAW = 'Title: * tian check\nDate: Sun Dec 20 17:26:34  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: 3\nNo. Points: 3\nVariables:\n\t0\tfrequency\tfrequency grid=3\n\t1\tv(f)\tvoltage\n\t2\tv(fg)\tvoltage\nValues:\n 0\t1.000000000000000e+02,0.000000000000000e+00\n\t9.990010987897602e-01,-6.251203857306537e-07\n\t-9.989012102398220e-04,-6.251203857306537e-07\n\n 1\t1.000000000000000e+03,0.000000000000000e+00\n\t9.990010986343926e-01,-6.251203853406006e-06\n\t-9.989013656074297e-04,-6.251203853406006e-06\n\n 2\t1.000000000000000e+04,0.000000000000000e+00\n\t9.990010830976049e-01,-6.251203463353007e-05\n\t-9.989169023950639e-04,-6.251203463353007e-05\n\n'
+
+OP_RAW = 'Title: * divider\nDate: Sun Dec 20 17:26:35  2026\nCommand: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Operating Point\nFlags: real\nNo. Variables: 3\nNo. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\n\t1\tv(b)\tvoltage\n\t2\ti(v1)\tcurrent\nValues:\n 0\t1.200000000000000e+00\n\t9.000000000000001e-01\n\t-2.999999999999999e-04\n\n'
+
+
+def raw_file(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_read_ac_raw(tmp_path):
+    vectors = read_raw(raw_file(tmp_path, "loop_ac.raw", AC_RAW))
     assert list(vectors) == ["frequency", "v(f)", "v(fg)"]
     np.testing.assert_allclose(vectors["frequency"].real, [100.0, 1e3, 1e4])
     assert vectors["v(fg)"][1] == pytest.approx(-9.989013656074297e-04 - 6.251203853406006e-06j)
 
 
-def test_read_op_raw():
-    vectors = read_raw(CASES / "loop_op.raw")
+def test_read_op_raw(tmp_path):
+    vectors = read_raw(raw_file(tmp_path, "loop_op.raw", OP_RAW))
     assert vectors["v(b)"][0] == pytest.approx(0.9)
     assert raw_vector(vectors, "I(V1)")[0] == pytest.approx(-3e-4)
     with pytest.raises(LoopGainError, match="no vector v\\(c\\)"):
@@ -209,7 +220,7 @@ def test_read_op_raw():
 
 def garble(tmp_path, edit):
     path = tmp_path / "garbled.raw"
-    path.write_text(edit((CASES / "loop_ac.raw").read_text()))
+    path.write_text(edit(AC_RAW))
     return path
 
 

@@ -72,7 +72,7 @@ their reasons.
 | idd | <= 0.5 uA | 0.252 uA | tt | | | met |
 | drift | <= 5 % | 21.6 % | fast_hot | 0.64 % | 21.6 % | open |
 | stability | >= 45 deg | | | | | open: no figure at fast_hot |
-| startup | <= 20 ms | | | | | open: runs stop numerically |
+| startup | <= 20 ms | | | | | open: two of the seven cases stop numerically |
 | model_fc | <= 2 % | | | | | not built |
 
 At tt alone, single-bench runs on the same netlists (`signoff sim signoff/wailog.toml
