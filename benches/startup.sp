@@ -33,13 +33,17 @@ set iout_op = $&iout
 set iout_carrier = $&carrier_out
 set supply = $&supply_now
 
-let worst = 0
-let unsettled = 0
+* Counters are kept with set, because a reset deletes every vector made before it.
+set unjudged = 0
+set worst = 0
 
 * CASES
 * The transient starts from an operating point with both capacitors held at the start
 * voltage. 1 to 5: supply held, capacitors from VSS to VDD. 6: unpowered, supply ramp
 * over 1 ms. 7: bias current 1 ms late.
+* The maximum step is 1 us, a quarter of the conveyor loop's time constant (crossover
+* near 40 kHz with the preamplifier). At 10 us the late-bias case stops with "timestep
+* too small" while capacitor A falls 0.7 V within 50 us.
 foreach case 1 2 3 4 5 6 7
   alterparam vstart = $supply
   alterparam tramp = 10u
@@ -57,34 +61,53 @@ foreach case 1 2 3 4 5 6 7
     alterparam late = 1m
   end
   reset
-  tran 10u 22m 0 10u
+
+  * A run that makes no plot leaves this empty one current, so it reads as stopped.
+  setplot new
+  let stop = 0
+  tran 10u 22m 0 1u
   let stop = time[length(time)-1]
+  if stop lt 21.99e-3
+    let tally = $unjudged + 1
+    set unjudged = "$&tally"
+    echo "case $case stops early at $&stop s, not judged"
+    continue
+  end
+
+  * WINDOW ERROR
   let err_a = abs(v(xdut.xcore.xa.cap) - $cap_a_op) - 0.02*abs($cap_a_op)
   let err_b = abs(v(xdut.xcore.xb.cap) - $cap_b_op) - 0.02*abs($cap_b_op)
   let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_carrier
   let err = err_a
   let err = (err_b gt err)*err_b + (err_b le err)*err
   let err = (err_o gt err)*err_o + (err_o le err)*err
-  let err_end = err[length(err)-1]
-  let settle = -1
-  meas tran settle when err=0 cross=last
-  if (err_end gt 0) or (stop lt 21.99e-3)
-    let unsettled = unsettled + 1
+
+  * LAST EXIT FROM THE WINDOW
+  * Found from the samples rather than by meas, which keeps an old value when it fails.
+  let count = length(err)
+  let index = vector(count)
+  let last = vecmax((err gt 0)*index)
+  if err[count-1] gt 0
+    let tally = $unjudged + 1
+    set unjudged = "$&tally"
     echo "case $case does not settle by the end of the run"
-  else
-    if settle lt 0
-      let settle = 0
-    end
-    let settle_case = settle*1e3
-    echo "case $case settles in $&settle_case ms"
-    if settle_case gt worst
-      let worst = settle_case
-    end
+    continue
+  end
+  let settle_case = 0
+  if err[last] gt 0
+    let after = last + 1
+    let settle_case = 1e3*(time[last] + (time[after] - time[last])*err[last]/(err[last] - err[after]))
+  end
+  echo "case $case settles in $&settle_case ms"
+  if settle_case gt $worst
+    set worst = "$&settle_case"
   end
 end
 
-if unsettled eq 0
-  echo "settle_ms = $&worst"
+if $unjudged eq 0
+  echo "settle_ms = $worst"
+else
+  echo "$unjudged of 7 cases not judged, no figure"
 end
 .endc
 .end
