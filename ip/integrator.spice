@@ -28,18 +28,24 @@ XT8 FL NB VSS VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps F low, T7 10 UT into saturation
 
 * START-UP CLAMPS
-* The high clamp compares OUT with the G* bias VG, a replica of the operating point, and
-* switches I_T/8 off the capacitor when OUT is 3 UT above it. Its pull-up is PMOS
-* because the lv NMOS leaks 0.65 nA at zero gate voltage at fast_hot. A stronger clamp
-* kicks the resonator into a relaxation cycle.
-XH1 HS VG OUT VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 1/9 unit, 0.3 nA at the operating point
+* The high clamp compares one G* unit reading OUT (I_T/8 at the operating point of A)
+* with a copy of I_T, so it trips about 2 UT above the operating point, clear of the
+* +0.5 UT signal peak. Once tripped, HL steals the I_T copy and only the long XH7 is
+* left as reference, so the clamp holds until OUT is back near the operating point. A
+* clamp that lets go higher leaves B parked where A is driven to the floor and its k pair
+* pulls RK down, and B then creeps back over 10 to 20 ms. The pull-up stays PMOS because
+* the lv NMOS leaks 0.65 nA at zero gate voltage at fast_hot.
+XH1 HS VG OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u         ; one G* unit
 XH2 HS HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XH3 HD HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XH4 HD VB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 3.4 nA holds HD high
+XH4 HR VB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; copy of I_T, trip level
+XH8 HD HL HR VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; opens once HR is pulled low
+XH9 HR HL VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, leaks little into HR
+XH7 HD VB VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; release level
 XH5 HL HD CAP VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; switch
 XH6 HL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; limits the discharge to I_T/8
 
 * The low clamp charges the capacitor from R0 once OUT falls about a threshold below R0.
-* At the operating point its V_SG is UT ln(8/3), so it leaks under 1 fA.
+* At the operating point it leaks about 30 fA at tt.
 XL1 CAP OUT R0 VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends
