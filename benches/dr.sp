@@ -28,11 +28,26 @@ if live eq 0
   quit 1
 end
 
+* INPUT STAGE BIAS
+* The conveyor's class-A path, five units of XM2, read from this run's operating point.
+* A read that fails, or lands outside half to twice the design 1.5 I_T, stops the deck.
+let input_bias = 0
+let input_bias = @n.xdut.xconv.xm2a.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2b.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2c.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2d.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2e.nsg13_lv_nmos[ids]
+let input_design = 1.5*44/64*20e-9*(v(tsense)+273.15)/300.15
+let input_ratio = input_bias/input_design
+if (input_ratio lt 0.5) or (input_ratio gt 2)
+  echo "input stage bias not read, no figure"
+  quit 1
+end
+let input_bias_na = 1e9*input_bias
+echo "input_bias_na = $&input_bias_na"
+set input_bias_text = "$&input_bias"
+
 * SIGNAL AT THE CENTRE FREQUENCY
 ac dec 200 300 3k
 let gain = mag(v(sense))
 meas ac peak max gain
-let ipk_now = 5.16e-9*(v(tsense)+273.15)/300.15
+let ipk_now = $input_bias_text/4
 let signal_rms = peak*ipk_now/sqrt(2)
 set signal_text = $&signal_rms
 

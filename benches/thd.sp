@@ -24,6 +24,21 @@ if live eq 0
   quit 1
 end
 
+* INPUT STAGE BIAS
+* The conveyor's class-A path, five units of XM2, read from this run's operating point.
+* A read that fails, or lands outside half to twice the design 1.5 I_T, stops the deck.
+let input_bias = 0
+let input_bias = @n.xdut.xconv.xm2a.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2b.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2c.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2d.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2e.nsg13_lv_nmos[ids]
+let input_design = 1.5*44/64*20e-9*(v(tsense)+273.15)/300.15
+let input_ratio = input_bias/input_design
+if (input_ratio lt 0.5) or (input_ratio gt 2)
+  echo "input stage bias not read, no figure"
+  quit 1
+end
+let input_bias_na = 1e9*input_bias
+echo "input_bias_na = $&input_bias_na"
+set input_bias_text = "$&input_bias"
+
 * CENTRE FREQUENCY
 ac dec 200 300 3k
 let gain = mag(i(vmeas))
@@ -43,7 +58,7 @@ set stop_text = "$&stop"
 set step_text = "$&step"
 
 * TEST LEVEL
-let ipk_now = 5.16e-9*(v(tsense)+273.15)/300.15
+let ipk_now = $input_bias_text/4
 alterparam ipk = $&ipk_now
 alterparam fsig = $fc_text
 reset
