@@ -129,3 +129,83 @@ The capacitor side alone, at this m and C, allows about 42 dB. Reaching 40 dB ne
 other sources cut to about a quarter of their present noise power, or more capacitance
 than the plan's 12 pF, or a larger m at a THD near the limit. The row stays open with
 its best figure.
+
+Start-up deck lost its counters
+-------------------------------
+The start-up deck counted unsettled cases in a vector made before the loop. Every
+reset deletes it, so the first case that stopped early gave "vector unsettled is not
+available" and "RHS invalid", the count stayed empty, and a case that could not be
+judged was never counted. The worst time was lost the same way. Both are now kept with
+set. A case counts as not judged when its run stops before 22 ms or it is outside the
+window at the end, and any such case voids the figure. The settling time is taken from
+the samples (the last one outside the 2 % window, interpolated) instead of a meas
+statement, because a failed meas keeps its old value. Each case starts from an empty
+plot, so a transient that makes no data reads as stopped instead of reusing the previous
+case's vectors.
+
+Late bias drives capacitor A to the floor
+-----------------------------------------
+With the bias 1 ms late, capacitor A rises to about 0.82 V, then falls from 0.75 V to
+under 0.1 V within 60 us at tt (0.085 V at its lowest) once B swings above its operating
+point. The gyrator current from B then exceeds A's input, and A's k pair is driven into
+strong inversion on both halves (about 0.8 uA each), so the capacitor sits at the floor
+of its discharge mirror. That current comes out of RK, which falls from 1.047 V to
+between 0.85 V and 0.92 V. B's own discharge through its k pair then drops to a few pA,
+and B creeps down at the 70 pA floor of its discharge mirror. A stays low until B is
+within about 0.35 UT of its operating point, where A's input again exceeds the B-to-A
+current.
+
+The fall is fast enough that ngspice stopped in it with "timestep too small" at a
+10 us maximum step. The deck now runs every case with a 1 us maximum step, a quarter
+of the conveyor loop's time constant (crossover near 40 kHz with the preamplifier).
+2 us ran this case through but stopped the slow_cold start from VDD where the high clamp
+lets go.
+
+The clamps do little in this case. B peaks about 1.3 UT above its operating point,
+below the high clamp's trip level, and the low clamp's few hundred pA cannot lift A
+against its k pair. The case settles in 8.3 ms at tt, 7.3 ms after the bias arrives.
+The collapse of RK under a parked integrator is a property of the core, not of the
+clamps, and is left open.
+
+Slow recovery from VDD
+----------------------
+With both capacitors started at VDD, the start settled in 18.0 ms at tt and not within
+22 ms at slow_cold. The high clamp's sense device was 1/9 of a unit against a full copy
+of I_T, so it let go about 3.8 UT above the operating point of A (3.6 UT for B). A falls
+quickly through its damping and is then held at the floor by B, as in the late-bias
+case, and RK collapses. B, released well above its operating point, cannot discharge
+through its k pair and creeps down over 10 to 20 ms.
+
+A full G* unit as sense device brought the trip level to about 1.7 UT and the start
+from VDD to 9.7 ms at tt, but B still let go 1.6 UT high and slow_cold took 20.3 ms.
+The clamp now has hysteresis. When it trips, HL pulls the trip reference (XH4, a copy of
+I_T) off HD through XH9 and XH8, and only the long XH7 is left, so the clamp holds until
+OUT is back near its operating point. A first version fed XH8 from a gate at VSS, which
+conducts backwards once HR is pulled low, and the clamp latched on with B held 0.5 UT
+below its operating point. With XH8's gate on HL the start from VDD settles in 3.8 ms
+at tt and 5.8 ms at slow_cold, with no relaxation cycle.
+
+The release level must sit between two limits. Above about +0.35 UT on B, A stays at the
+floor and the slow creep returns. Well below the operating point, the clamp balances
+the resonator's own restoring current and holds B there. XH7 (2u/8u) puts the release
+near the operating point at tt and slow_cold. At the operating point the clamp adds
+nothing to the capacitor node (XH5 is off by 0.4 V) and draws about 4.4 nA from VDD per
+integrator, most of it through XH1 and XH3.
+
+Start at 3VDD/4 stops at tt
+---------------------------
+With the hysteresis clamp and a 1 us maximum step, the start from 3VDD/4 at tt stops at
+0.51 ms with "timestep too small" at node iin, so the deck prints no figure there. The
+other six cases settle in 3.8 to 7.4 ms at tt, and all seven settle within 5.8 ms at
+slow_cold. The bench takes 11 to 13 CPU minutes a corner at this step, well above the
+few minutes we aim for. Both stay open.
+
+Test level from the nominal bias
+--------------------------------
+The main, thd and dr benches set the input peak to 5.16 nA x T/300.15 K, a quarter of
+the design I_in, while the simulated class-A bias of the conveyor is 21.5 nA at tt
+(1.5 I_T = 20.6 nA by hand) and 19.1 nA at slow_cold (18.8 nA by hand). The benches now
+read the five XM2 drain currents from their own operating point, print the sum as
+input_bias_na, and use a quarter of it. A read that fails or lands outside half to twice
+the design value prints no figure. At tt the THD is 0.63 % and the dynamic range
+38.3 dB at this level.
