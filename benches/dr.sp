@@ -29,10 +29,10 @@ if live eq 0
 end
 
 * INPUT STAGE BIAS
-* The conveyor's class-A path, five units of XM2, read from this run's operating point.
+* The conveyor's class-A path, five cascodes XM2C, read from this run's operating point.
 * A read that fails, or lands outside half to twice the design 1.5 I_T, stops the deck.
 let input_bias = 0
-let input_bias = @n.xdut.xconv.xm2a.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2b.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2c.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2d.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2e.nsg13_lv_nmos[ids]
+let input_bias = @n.xdut.xconv.xm2ca.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2cb.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2cc.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2cd.nsg13_lv_nmos[ids] + @n.xdut.xconv.xm2ce.nsg13_lv_nmos[ids]
 let input_design = 1.5*44/64*20e-9*(v(tsense)+273.15)/300.15
 let input_ratio = input_bias/input_design
 if (input_ratio lt 0.5) or (input_ratio gt 2)
