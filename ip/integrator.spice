@@ -8,27 +8,20 @@ XT3 INN INN OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XT4 DM INN RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * DISCHARGE MIRROR
-* The bottom devices are series stacks of minimum-length units. Their halo implants hold
-* V_GS near 180 mV at ff and 70 C, where a long 1u/4u unit carries the same current at
-* 25 mV, so the stacked-diode mirror keeps its bottom pair saturated at every corner.
+* The bottom devices are series stacks of four minimum-length units. Their halo implants
+* hold V_GS near 130 mV at ff and 70 C, where a long 1u/4u unit carries the same current
+* at 25 mV, so the stacked-diode mirror stays within 2 % at every corner. Eight units
+* matched better but broke the operating point at code 0 and 0 C.
 XT5C DM DM DL VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; small gates, pole well above f0
-XT5_0 DL DL T5S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 8 x 1u/0.13u in series
+XT5_0 DL DL T5S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 x 1u/0.13u in series
 XT5_1 T5S1 DL T5S2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT5_2 T5S2 DL T5S3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_3 T5S3 DL T5S4 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_4 T5S4 DL T5S5 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_5 T5S5 DL T5S6 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_6 T5S6 DL T5S7 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_7 T5S7 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT5_3 T5S3 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT6C CAP DM DO VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_0 DO DL T6S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 8 x 1u/0.13u in series
+XT6_0 DO DL T6S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT6_1 T6S1 DL T6S2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XT6_2 T6S2 DL T6S3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_3 T6S3 DL T6S4 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_4 T6S4 DL T6S5 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_5 T6S5 DL T6S6 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_6 T6S6 DL T6S7 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_7 T6S7 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6_3 T6S3 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CAPACITOR
 XC1 CAP VSS cap_cmim w=32u l=62.5u    ; 4 x 3 pF units for the common-centroid layout, 12 pF for the noise
