@@ -11,7 +11,7 @@ set num_threads=1
 * vdut ramps from 0 in 10 us and carries the channel and its bias current alone.
 alterparam vstart = 0
 reset
-tran 10u 8m 0 10u
+tran 10u 8m 0 1u
 
 * LIVE AT THE END
 * A run that stopped early or settled dead prints no figure.

@@ -209,3 +209,45 @@ read the five XM2 drain currents from their own operating point, print the sum a
 input_bias_na, and use a quarter of it. A read that fails or lands outside half to twice
 the design value prints no figure. At tt the THD is 0.63 % and the dynamic range
 38.3 dB at this level.
+
+NMOS mirrors at ff and 70 C
+---------------------------
+At ff and 70 C an lv NMOS carries its unit current at 25 to 45 mV of V_GS, about 1.5 UT.
+Every stacked-diode mirror then had its input cascode, a diode, at 1.5 UT of drain
+voltage, so its V_GS was 10 to 18 mV above that of the saturated output cascode. The
+output bottom device sat that much higher, and at 1.5 UT that is a large current error.
+In the operating point of the first cut the copies of I_T ran 9 % high, the gyrator
+folds 4 to 5 % high and the discharge mirrors 19 % high at fast_hot, so the carriers
+left their windows. We fixed each kind differently:
+
+- The I_T reference now lifts its bottom units by the V_SG of a PMOS level shifter
+  (XPS), so every copy has at least 6.4 UT on its bottom device. The diode XNS that
+  takes the shifter's current is itself unsaturated at fast_hot, and the copies run
+  0.7 % high there, against 0.4 % at tt.
+- The gyrator folds became folded cascodes. Their bottom units are copies of I_T and
+  their cascodes pass the gyrator current exactly, so no mirror ratio is involved.
+- The discharge mirrors must stay fast, so no level shifter can sit in their loop. A
+  third stacked diode brought them from 42 % to 19 % high on B, not enough. Their
+  bottom devices are now series stacks of 1u/0.13u units, whose halo implants give
+  about 130 mV of V_GS at fast_hot, and the mirrors are within 2 % at every corner.
+
+Operating point that depends on device choice
+---------------------------------------------
+With the new references the ngspice operating point failed at some corners and codes:
+gmin and source stepping failed, and the transient op stopped with "timestep too small"
+at node iin or returned a state with both capacitors near VSS. No option (gminfactor,
+vntol, reltol, rshunt, gshunt, srcsteps) fixed it for every corner. We bisected the
+changes against the first cut, which converged at all ten corners and crossings that we
+tried, on codes 0, 16 and 31. Two device choices broke it: a long 1u/40u M1 in the
+conveyor with its well at X, and eight-unit halo stacks in the discharge mirrors. M1 is
+now 2u/4u with its well at VDD, which lifts V_X by its body effect instead of by its
+length, and the stacks have four units. This set converges at tt, slow_cold, fast_hot,
+ss at 70 C, ss at 27 C, ff at 0 C, ff at 27 C, ff at 1.08 V and 70 C, and tt at 0 C and
+70 C, on codes 0, 16 and 31. The margin is not understood, so every deck still checks
+the live operating point before it prints.
+
+Supply-current deck stopped at tt
+---------------------------------
+With the new circuit the idd deck stopped at 0.40 ms with "timestep too small" at node
+iin, with a 10 us maximum step. The power-up transient now runs with a 1 us maximum
+step, as the start-up deck does.
