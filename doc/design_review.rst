@@ -107,3 +107,76 @@ Figures named here come from the runs listed in the README's results table.
        signoff/wailog.toml gets the resonator's layout key so every row simulates
        the extraction of the same run.
      - Listed in signoff/pending as the drawn core.
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as netlists and waveforms, including single-device operating
+points at five process and temperature pairs. Figures named here come from the runs of
+the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - At ff and 70 C the lower devices of the stacked-diode cascodes sat under 2 UT, the
+       copies of I_T ran 9 % high and the carriers left their windows.
+     - serious
+     - The I_T reference lifts its bottom units by the V_SG of a PMOS shifter, so every
+       copy keeps at least 6.4 UT. The folds became folded cascodes. The discharge mirrors
+       use halo stacks with 130 mV of V_GS at fast_hot.
+     - The op rows saturation (33 devices listed), carrier_a, carrier_b and output_dc at
+       every corner. Every row at fast_hot.
+   * - C2
+     - V_X fell to 0.285 V at fast_hot, below the 0.35 V floor.
+     - serious
+     - M1 has its well at VDD, so its body effect lifts V_X to 0.41 V to 0.64 V over the
+       corners and crossings tried.
+     - input_level and output_dc at every corner.
+   * - C3
+     - The start-up deck lost its counters at each reset, so an unjudged case was not
+       counted.
+     - serious
+     - Counters in set variables; any case not judged voids the figure.
+     - startup at every corner.
+   * - C4
+     - After a late bias capacitor A falls from 0.79 V to 0.085 V within 50 us, and a
+       10 us step stops ngspice there.
+     - moderate
+     - 1 us maximum step in the start-up and idd decks; the fall is recorded in the
+       failure notes.
+     - startup, late-bias case; idd.
+   * - C5
+     - The start from VDD settled in 18.0 ms at tt and not within 22 ms at slow_cold.
+     - serious
+     - High clamp with hysteresis: it trips about 2 UT above the operating point and
+       releases near it. 3.8 ms at tt and 5.8 ms at slow_cold in single-corner runs.
+     - startup at every corner.
+   * - C6
+     - The test level was the nominal 5.16 nA, not a quarter of the simulated input bias.
+     - moderate
+     - main, thd and dr read the conveyor's class-A current from their own operating
+       point and print it as input_bias_na.
+     - thd, dr and main.
+   * - C7
+     - drift was 4.76 % at tt, mostly the low-V_GS error of C1 at 70 C.
+     - serious
+     - Fixed with C1; no further drift attempt was needed (0.66 % at tt).
+     - drift at every corner.
+   * - C8
+     - Thin margins on trim_above_mismatch and on the phase margin at slow_cold.
+     - moderate
+     - Rechecked by the full run after C1.
+     - trim_above_mismatch; stability.
+   * - C9
+     - The dynamic range is under 40 dB.
+     - serious
+     - No attempt in this cut. The row stays open with its best figure and its noise
+       shares at every corner.
+     - dr at every corner.
