@@ -32,7 +32,7 @@ XC4 CAP VSS cap_cmim w=32u l=62.5u
 * FOLLOWER
 * Flipped follower: T7 carries a fixed current, so OUT = CAP + V_SG7 whatever OUT sources.
 XT7 F CAP OUT OUT sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; well at source, no body effect in the shift
-XT8C F NC FL VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; about 20 nA, its noise moves OUT
+XT8C F NC FL VSS sg13_lv_nmos w=3u l=20u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; denser than XT8, so FL sits below the copies and F keeps 5 UT at ss 0 C
 XT8 FL NB VSS VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps F low, T7 10 UT into saturation
 
