@@ -35,21 +35,44 @@ class Loop:
     name: str
     block: str
     node: str
-    loads: tuple[str, ...]  # devices whose gates go to the gate side of the probe
+    loads: int  # gates moved to the gate side of the probe
     path: str  # instance of the block under Xdut
+    partner: str = ""  # when set, only gates of devices whose drain or source is on this net
 
     @property
     def gate_node(self) -> str:
         return f"{self.node}_GATE"
 
 
-LOOPS = (
-    Loop("conveyor", "conveyor", "F", ("XM2A", "XM2B", "XM2C", "XM2D", "XM2E", "XM3"), "xdut.xconv"),
-    Loop("fvfa", "integrator", "F", ("XT9",), "xdut.xcore.xa"),
-    Loop("fvfb", "integrator", "F", ("XT9",), "xdut.xcore.xb"),
-    Loop("r0", "resonator", "FR", ("XR3",), "xdut.xcore"),
-    Loop("rk", "resonator", "FK", ("XK3",), "xdut.xcore"),
+# The reference loop runs NRL -> XPS -> NB -> bottom units -> NRL, so it is broken at the
+# gates of the seven bottom units alone; the copies on NB are outside it.
+SCHEMATIC_LOOPS = (
+    Loop("conveyor", "conveyor", "F", 6, "xdut.xconv"),
+    Loop("fvfa", "integrator", "F", 1, "xdut.xcore.xa"),
+    Loop("fvfb", "integrator", "F", 1, "xdut.xcore.xb"),
+    Loop("r0", "resonator", "FR", 1, "xdut.xcore"),
+    Loop("rk", "resonator", "FK", 1, "xdut.xcore"),
+    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "NRL"),
 )
+
+# The extracted core is one flat subcircuit, and an integrator's net F is xa_f there.
+EXTRACTED_LOOPS = (
+    Loop("conveyor", "conveyor", "F", 6, "xdut.xconv"),
+    Loop("fvfa", "resonator", "xa_f", 1, "xdut.xcore"),
+    Loop("fvfb", "resonator", "xb_f", 1, "xdut.xcore"),
+    Loop("r0", "resonator", "fr", 1, "xdut.xcore"),
+    Loop("rk", "resonator", "fk", 1, "xdut.xcore"),
+    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "nrl"),
+)
+
+
+def loops_for(netlist_text: str) -> tuple[Loop, ...]:
+    blocks = {line.split()[1].lower() for line in netlist_text.splitlines()
+              if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if "resonator" not in blocks or "conveyor" not in blocks:
+        raise BenchError("the netlist defines no resonator or no conveyor")
+    return SCHEMATIC_LOOPS if "integrator" in blocks else EXTRACTED_LOOPS
+
 
 # Nodes of the fixture that the previous channel gets its own copy of
 PREVIOUS_NODES = {"iin": "iin_prev", "ibias": "ibias_prev"}
@@ -138,14 +161,17 @@ def break_loop(text: str, loop: Loop, source: str) -> str:
         fields = code.split()
         if len(fields) < 6 or fields[0][0].lower() not in "xm" or not MOS_MODEL.fullmatch(fields[5]):
             continue
-        if fields[2].lower() == loop.node.lower():
-            lines[index] = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", rf"\g<1>{loop.gate_node}", lines[index], count=1)
-            moved.append(fields[0].upper())
+        if fields[2].lower() != loop.node.lower():
+            continue
+        if loop.partner and loop.partner.lower() not in (fields[1].lower(), fields[3].lower()):
+            continue
+        lines[index] = re.sub(r"^(\s*\S+\s+\S+\s+)\S+", rf"\g<1>{loop.gate_node}", lines[index], count=1)
+        moved.append(fields[0].upper())
 
-    if sorted(moved) != sorted(loop.loads):
+    if len(moved) != loop.loads:
         raise BenchError(
             f"{source}: the gates on {loop.block}.{loop.node} are {', '.join(moved) or 'none'}, "
-            f"the {loop.name} loop expects {', '.join(loop.loads)}"
+            f"the {loop.name} loop expects {loop.loads}"
         )
 
     probe = [
@@ -219,13 +245,11 @@ def previous_channel_nodeset(vectors: dict) -> dict:
 
 # DECKS
 
-def deck(setup: Setup, title: str, netlist: Path, resonator: Path, fixture: Path, extra: list[str],
-         commands: list[str]) -> str:
+def deck(setup: Setup, title: str, netlist: Path, fixture: Path, extra: list[str], commands: list[str]) -> str:
     lines = [
         f"* {title}",
         f".include {setup.header}",
         f".include {netlist}",
-        f".include {resonator}",
         f".include {setup.root / 'ip' / 'wailog_channel.spice'}",
         f".param code={CODE} ipk=0 fsig=1k",
         f".include {fixture}",
@@ -244,16 +268,16 @@ def carrier_vectors(channels) -> list[str]:
     return [f"v({channel}.{name})" for channel in channels for name in ("outa", "outb", "xcore.r0")]
 
 
-def loop_nodes() -> list[str]:
-    return [f"v({loop.path}.{loop.node})".lower() for loop in LOOPS]
+def loop_nodes(loops) -> list[str]:
+    return [f"v({loop.path}.{loop.node})".lower() for loop in loops]
 
 
-def loop_commands(loop: Loop, conditions, channels, trough_current: float) -> list[str]:
+def loop_commands(loop: Loop, loops, conditions, channels, trough_current: float) -> list[str]:
     node = f"{loop.path}.{loop.node}".lower()
     gate = f"{loop.path}.{loop.gate_node}".lower()
     probe = f"v.{loop.path}.vloop"
     injector = f"i.{loop.path}.iloop"
-    observed = " ".join(carrier_vectors(channels) + loop_nodes())
+    observed = " ".join(carrier_vectors(channels) + loop_nodes(loops))
 
     commands = ["alter @iin[acmag]=0"]
     for condition in conditions:
@@ -344,26 +368,20 @@ def run(setup: Setup) -> dict:
     prepare_run_dir(setup.run_dir)
     directory = setup.run_dir
     netlist_text = setup.netlist.read_text()
-    resonator = setup.root / "ip" / "resonator.spice"
-    resonator_text = resonator.read_text()
+    loops = loops_for(netlist_text)
     fixture = setup.root / "benches" / "fixture.inc"
     fixtures = {"preamp": fixture, "prev": directory / "fixture_prev.inc"}
     fixtures["prev"].write_text(previous_channel_fixture(fixture.read_text()))
 
-    # one modified copy of the netlist or the resonator per loop
+    # one modified copy of the netlist per loop
     sources = {}
-    for loop in LOOPS:
-        if loop.block == "resonator":
-            copy = directory / f"resonator_{loop.name}.spice"
-            copy.write_text(break_loop(resonator_text, loop, str(resonator)))
-            sources[loop.name] = (setup.netlist, copy)
-        else:
-            copy = directory / f"cells_{loop.name}.spice"
-            copy.write_text(break_loop(netlist_text, loop, str(setup.netlist)))
-            sources[loop.name] = (copy, resonator)
+    for loop in loops:
+        copy = directory / f"cells_{loop.name}.spice"
+        copy.write_text(break_loop(netlist_text, loop, str(setup.netlist)))
+        sources[loop.name] = copy
 
     # closed-loop operating point at rest, seed of every loop deck
-    text = deck(setup, "wailog stability, operating point", setup.netlist, resonator, fixture, [], [
+    text = deck(setup, "wailog stability, operating point", setup.netlist, fixture, [], [
         "op",
         "write op_rest.raw all",
     ])
@@ -377,21 +395,20 @@ def run(setup: Setup) -> dict:
     # loop deck must land on the op of the first one, and at rest on the closed-loop op.
     references = {"rest": closed}
     margins = {}
-    for loop in LOOPS:
+    for loop in loops:
         for driver, (conditions, channels) in DRIVERS.items():
             name = f"{loop.name}_{driver}"
-            netlist, resonator_copy = sources[loop.name]
             outputs = [f"{loop.name}_{condition}_{kind}.raw" for condition in conditions for kind in ("op", "v", "i")]
-            text = deck(setup, f"wailog stability, {loop.name} loop, {driver}", netlist, resonator_copy,
+            text = deck(setup, f"wailog stability, {loop.name} loop, {driver}", sources[loop.name],
                         fixtures[driver], [f".include {directory / f'nodeset_{driver}.inc'}"],
-                        loop_commands(loop, conditions, channels, setup.trough_current))
+                        loop_commands(loop, loops, conditions, channels, setup.trough_current))
             simulate(setup, name, text, outputs)
             for condition in conditions:
-                margins[(loop.name, condition)] = measure(setup, loop, condition, channels, references)
+                margins[(loop.name, condition)] = measure(setup, loop, loops, condition, channels, references)
     return figures(margins)
 
 
-def measure(setup: Setup, loop: Loop, condition: str, channels, references: dict):
+def measure(setup: Setup, loop: Loop, loops, condition: str, channels, references: dict):
     prefix = setup.run_dir / f"{loop.name}_{condition}"
     node = f"v({loop.path}.{loop.node})".lower()
     gate = f"v({loop.path}.{loop.gate_node})".lower()
@@ -401,7 +418,7 @@ def measure(setup: Setup, loop: Loop, condition: str, channels, references: dict
     loop_op = read_raw(f"{prefix}_op.raw")
     check_carriers(setup, loop_op, channels, condition, where)
     reference = references.setdefault(condition, loop_op)
-    check_same_op(loop_op, reference, carrier_vectors(channels) + loop_nodes(), where)
+    check_same_op(loop_op, reference, carrier_vectors(channels) + loop_nodes(loops), where)
 
     voltage_run = read_raw(f"{prefix}_v.raw")
     current_run = read_raw(f"{prefix}_i.raw")

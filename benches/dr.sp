@@ -1,5 +1,4 @@
 Wailog dynamic range bench: signal at the THD level over integrated output noise
-.include $ROOT/ip/resonator.spice
 .include $ROOT/ip/wailog_channel.spice
 .param code=16 ipk=0 fsig=1k
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 Wailog main bench: selectivity at code 16, 1 kHz against 4 kHz
-.include $ROOT/ip/resonator.spice
 .include $ROOT/ip/wailog_channel.spice
 .param code=16 ipk=0 fsig=1k
 .include $ROOT/benches/fixture.inc

@@ -1,5 +1,4 @@
 Wailog start-up bench: settling from parked capacitors, a supply ramp and a late bias
-.include $ROOT/ip/resonator.spice
 .include $ROOT/ip/wailog_channel.spice
 .param code=16 ipk=0 fsig=1k
 .include $ROOT/benches/fixture.inc

@@ -13,7 +13,7 @@ HAVE_NGSPICE = shutil.which("ngspice") is not None and MODELS.is_dir()
 HAVE_CHANNEL = (ROOT / "ip" / "wailog_channel.spice").is_file() and (ROOT / "ip" / "resonator.spice").is_file()
 
 
-LEAF_CELLS = ("bias", "trim_dac", "conveyor", "integrator", "out_mirror")
+LEAF_CELLS = ("bias", "trim_dac", "conveyor", "integrator", "resonator", "out_mirror")
 
 
 def bench_files(tmp_path, header, ip_dir=ROOT / "ip", run="run"):
@@ -46,15 +46,14 @@ def test_deck_layout(tmp_path):
     files = bench_files(tmp_path, tmp_path / "header.spice")
     lines = channel_deck(files, "wailog search", 5, sweep_commands("out.txt", 70.0)).splitlines()
     assert lines[0] == "* wailog search"
-    assert lines[1:5] == [
+    assert lines[1:4] == [
         f".include {files.header}",
         f".include {files.netlist}",
-        f".include {ROOT / 'ip' / 'resonator.spice'}",
         f".include {ROOT / 'ip' / 'wailog_channel.spice'}",
     ]
-    assert lines[5] == ".param code=5 ipk=0 fsig=1k"
-    assert lines[6] == f".include {files.fixture}"
-    assert lines[7:9] == [".control", "set num_threads=1"]
+    assert lines[4] == ".param code=5 ipk=0 fsig=1k"
+    assert lines[5] == f".include {files.fixture}"
+    assert lines[6:8] == [".control", "set num_threads=1"]
     assert "option temp=70" in lines
     assert "wrdata out.txt mag(i(Vmeas))" in lines
     assert lines[-2:] == [".endc", ".end"]

@@ -65,7 +65,6 @@ def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str]) 
         f"* {title}",
         f".include {files.header}",
         f".include {files.netlist}",
-        f".include {files.ip_dir / 'resonator.spice'}",
         f".include {files.ip_dir / 'wailog_channel.spice'}",
         f".param code={code} ipk=0 fsig=1k",
         f".include {files.fixture}",
