@@ -1,0 +1,66 @@
+Wailog resonator core bench: quality factor of node A at code 16, resonator alone
+.include $ROOT/ip/integrator.spice
+.include $ROOT/ip/resonator.spice
+.param itail={44*20e-9/64}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* TEMPERATURE PROBE: v(tsense) is the run temperature in C
+Btemp tsense 0 V=temper
+
+* I_T AT CODE 16: PTAT, through 1 GOhm || 0.2 pF like the bias generator's output
+Bit vdd itsense I={itail}*(temper+273.15)/300.15
+Vitsense itsense it 0
+Rit vdd it 1G
+Cit vdd it 0.2p
+
+* CONVEYOR OUTPUT
+* Its dc at node A, four fifths of the conveyor bias or 0.3 I_T, is sunk by a copy of
+* the conveyor's output device. An ideal sink there let the operating point run IN far
+* below VSS and fail to converge. The signal comes through 1 GOhm || 2 pF, returned to
+* the 0.84 V that node A takes in the channel at tt.
+Fconv vdd conv Vitsense 0.3
+XMD conv conv 0 0 sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3 in conv 0 0 sg13_lv_nmos w=0.5u l=20u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Vret ret 0 0.84
+Rin in ret 1G
+Cin in ret 2p
+Isig ret in dc 0 ac 1
+
+* CONVEYOR BIAS DIODE ON ICONV
+XPB iconv iconv vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* CORE
+Xdut vdd 0 in outa outb it iconv vg nb resonator
+
+.control
+set num_threads=1
+
+* LIVE OPERATING POINT
+* The gyrator carriers against R0 in UT, within 20 % of ln(2/9) and ln(4/15) in current.
+op
+let ut = 1.380649e-23*(v(tsense)+273.15)/1.602177e-19
+let carrier_a = (v(outa) - v(xdut.r0))/ut
+let carrier_b = (v(outb) - v(xdut.r0))/ut
+let live = 0
+let live = (abs(carrier_a - ln(2/9)) lt ln(1.2)) and (abs(carrier_b - ln(4/15)) lt ln(1.2))
+if live eq 0
+  echo "dead operating point (carriers $&carrier_a and $&carrier_b UT), no figure"
+  quit 1
+end
+echo "carrier_a_ut = $&carrier_a"
+echo "carrier_b_ut = $&carrier_b"
+
+* BAND-PASS AT NODE A
+ac dec 400 10 100k
+meas ac peak_db max vdb(outa)
+meas ac centre max_at vdb(outa)
+let edge = peak_db - 10*log10(2)
+meas ac low when vdb(outa)=edge rise=1
+meas ac high when vdb(outa)=edge fall=1
+let q = centre/(high - low)
+echo "centre_hz = $&centre"
+echo "q = $&q"
+.endc
+.end

@@ -1,0 +1,605 @@
+import klayout.db as db
+
+# DEVICES
+# name, kind, w, l, fingers, then drain, gate, source and bulk. A MIM capacitor has its
+# top plate in the drain place and its bottom plate in the source place.
+RESONATOR = """
+XNRC1     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR1      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC2     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR2      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC3     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR3      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC4     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR4      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC5     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR5      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC6     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR6      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC7     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR7      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC8     nmos  1u    20u   1   IT     IT     NB     VSS
+XNR8      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNGC1     nmos  1u    20u   1   VG     IT     NGL1   VSS
+XNG1      nmos  1u    20u   1   NGL1   NB     VSS    VSS
+XNGC2     nmos  1u    20u   1   VG     IT     NGL2   VSS
+XNG2      nmos  1u    20u   1   NGL2   NB     VSS    VSS
+XNGC3     nmos  1u    20u   1   VG     IT     NGL3   VSS
+XNG3      nmos  1u    20u   1   NGL3   NB     VSS    VSS
+XNGC4     nmos  1u    20u   1   VG     IT     NGL4   VSS
+XNG4      nmos  1u    20u   1   NGL4   NB     VSS    VSS
+XNGC5     nmos  1u    20u   1   VG     IT     NGL5   VSS
+XNG5      nmos  1u    20u   1   NGL5   NB     VSS    VSS
+XNGC6     nmos  1u    20u   1   VG     IT     NGL6   VSS
+XNG6      nmos  1u    20u   1   NGL6   NB     VSS    VSS
+XNGC7     nmos  1u    20u   1   VG     IT     NGL7   VSS
+XNG7      nmos  1u    20u   1   NGL7   NB     VSS    VSS
+XNGC8     nmos  1u    20u   1   VG     IT     NGL8   VSS
+XNG8      nmos  1u    20u   1   NGL8   NB     VSS    VSS
+XNGC9     nmos  1u    20u   1   VG     IT     NGL9   VSS
+XNG9      nmos  1u    20u   1   NGL9   NB     VSS    VSS
+XNCVC1    nmos  1u    20u   1   ICONV  IT     NCVL1  VSS
+XNCV1     nmos  1u    20u   1   NCVL1  NB     VSS    VSS
+XNCVC2    nmos  1u    20u   1   ICONV  IT     NCVL2  VSS
+XNCV2     nmos  1u    20u   1   NCVL2  NB     VSS    VSS
+XNCVC3    nmos  1u    20u   1   ICONV  IT     NCVL3  VSS
+XNCV3     nmos  1u    20u   1   NCVL3  NB     VSS    VSS
+XNB0C1    nmos  1u    20u   1   INNB   IT     NB0L1  VSS
+XNB01     nmos  1u    20u   1   NB0L1  NB     VSS    VSS
+XNB0C2    nmos  1u    20u   1   INNB   IT     NB0L2  VSS
+XNB02     nmos  1u    20u   1   NB0L2  NB     VSS    VSS
+XNA0C1    nmos  1u    20u   1   IN     IT     NA0L1  VSS
+XNA01     nmos  1u    20u   1   NA0L1  NB     VSS    VSS
+XR1       pmos  2u    2u    1   VB     VB     VDD    VDD
+XNR1C1    nmos  1u    20u   1   VB     IT     NR1L1  VSS
+XNR11     nmos  1u    20u   1   NR1L1  NB     VSS    VSS
+XNR1C2    nmos  1u    20u   1   VB     IT     NR1L2  VSS
+XNR12     nmos  1u    20u   1   NR1L2  NB     VSS    VSS
+XNR1C3    nmos  1u    20u   1   VB     IT     NR1L3  VSS
+XNR13     nmos  1u    20u   1   NR1L3  NB     VSS    VSS
+XNR1C4    nmos  1u    20u   1   VB     IT     NR1L4  VSS
+XNR14     nmos  1u    20u   1   NR1L4  NB     VSS    VSS
+XNR1C5    nmos  1u    20u   1   VB     IT     NR1L5  VSS
+XNR15     nmos  1u    20u   1   NR1L5  NB     VSS    VSS
+XNR1C6    nmos  1u    20u   1   VB     IT     NR1L6  VSS
+XNR16     nmos  1u    20u   1   NR1L6  NB     VSS    VSS
+XNR1C7    nmos  1u    20u   1   VB     IT     NR1L7  VSS
+XNR17     nmos  1u    20u   1   NR1L7  NB     VSS    VSS
+XNR1C8    nmos  1u    20u   1   VB     IT     NR1L8  VSS
+XNR18     nmos  1u    20u   1   NR1L8  NB     VSS    VSS
+XR2       pmos  48u   2u    4   FR     VB     R0     VDD
+XNR2C1    nmos  1u    20u   1   FR     IT     NR2L1  VSS
+XNR21     nmos  1u    20u   1   NR2L1  NB     VSS    VSS
+XNR2C2    nmos  1u    20u   1   FR     IT     NR2L2  VSS
+XNR22     nmos  1u    20u   1   NR2L2  NB     VSS    VSS
+XNR2C3    nmos  1u    20u   1   FR     IT     NR2L3  VSS
+XNR23     nmos  1u    20u   1   NR2L3  NB     VSS    VSS
+XNR2C4    nmos  1u    20u   1   FR     IT     NR2L4  VSS
+XNR24     nmos  1u    20u   1   NR2L4  NB     VSS    VSS
+XR3       pmos  1u    8u    1   R0     FR     VDD    VDD
+XK1       pmos  20u   2u    1   VK     VK     R0     VDD
+XNK1C1    nmos  1u    20u   1   VK     IT     NK1L1  VSS
+XNK11     nmos  1u    20u   1   NK1L1  NB     VSS    VSS
+XNK1C2    nmos  1u    20u   1   VK     IT     NK1L2  VSS
+XNK12     nmos  1u    20u   1   NK1L2  NB     VSS    VSS
+XNK1C3    nmos  1u    20u   1   VK     IT     NK1L3  VSS
+XNK13     nmos  1u    20u   1   NK1L3  NB     VSS    VSS
+XNK1C4    nmos  1u    20u   1   VK     IT     NK1L4  VSS
+XNK14     nmos  1u    20u   1   NK1L4  NB     VSS    VSS
+XNK1C5    nmos  1u    20u   1   VK     IT     NK1L5  VSS
+XNK15     nmos  1u    20u   1   NK1L5  NB     VSS    VSS
+XNK1C6    nmos  1u    20u   1   VK     IT     NK1L6  VSS
+XNK16     nmos  1u    20u   1   NK1L6  NB     VSS    VSS
+XNK1C7    nmos  1u    20u   1   VK     IT     NK1L7  VSS
+XNK17     nmos  1u    20u   1   NK1L7  NB     VSS    VSS
+XNK1C8    nmos  1u    20u   1   VK     IT     NK1L8  VSS
+XNK18     nmos  1u    20u   1   NK1L8  NB     VSS    VSS
+XK2       pmos  20u   2u    1   FK     VK     RK     VDD
+XNK2C1    nmos  1u    20u   1   FK     IT     NK2L1  VSS
+XNK21     nmos  1u    20u   1   NK2L1  NB     VSS    VSS
+XK3       pmos  1u    8u    1   RK     FK     VDD    VDD
+XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
+XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
+XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD
+XGAB2     pmos  20u   2u    1   FAB    VG     OUTA   VDD
+XFAB1C    nmos  1u    10u   1   FAB    FAB    FABL   VSS
+XFAB1     nmos  1u    10u   1   FABL   FABL   VSS    VSS
+XFAB2C    nmos  1u    10u   1   INPB   FAB    FABO   VSS
+XFAB2     nmos  1u    10u   1   FABO   FABL   VSS    VSS
+XGBA1     pmos  20u   2u    1   FBA    VG     OUTB   VDD
+XGBA2     pmos  20u   2u    1   FBA    VG     OUTB   VDD
+XGQ1      pmos  20u   2u    1   FBA    VG     OUTA   VDD
+XFBA1C    nmos  1u    10u   1   FBA    FBA    FBAL   VSS
+XFBA1     nmos  1u    10u   1   FBAL   FBAL   VSS    VSS
+XFBA2C    nmos  1u    10u   1   INNA   FBA    FBAO   VSS
+XFBA2     nmos  1u    10u   1   FBAO   FBAL   VSS    VSS
+"""
+
+INTEGRATOR = """
+XT1       pmos  20u   2u    1   INP    INP    OUT    VDD
+XT2       pmos  20u   2u    1   CAP    INP    RK     VDD
+XT3       pmos  20u   2u    1   INN    INN    OUT    VDD
+XT4       pmos  20u   2u    1   DM     INN    RK     VDD
+XT5C      nmos  1u    4u    1   DM     DM     DL     VSS
+XT5       nmos  1u    4u    1   DL     DL     VSS    VSS
+XT6C      nmos  1u    4u    1   CAP    DM     DO     VSS
+XT6       nmos  1u    4u    1   DO     DL     VSS    VSS
+XC1       cmim  32u   62.5u 1   CAP    -      VSS    -
+XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
+XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
+XC4       cmim  32u   62.5u 1   CAP    -      VSS    -
+XT7       pmos  4u    2u    1   F      CAP    OUT    OUT
+XT8C      nmos  8u    20u   1   F      NC     FL     VSS
+XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
+XT9       pmos  1u    8u    1   OUT    F      VDD    VDD
+XH1       pmos  2u    2u    1   HS     VG     OUT    VDD
+XH2       nmos  0.5u  10u   1   HS     HS     VSS    VSS
+XH3       nmos  0.5u  10u   1   HD     HS     VSS    VSS
+XH4       pmos  2u    2u    1   HD     VB     VDD    VDD
+XH5       pmos  0.5u  2u    1   HL     HD     CAP    VDD
+XH6       nmos  1u    20u   1   HL     NB     VSS    VSS
+XL1       pmos  0.15u 20u   1   CAP    OUT    R0     VDD
+"""
+
+INTEGRATOR_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "R0", "RK", "VG", "VB", "NB", "NC"]
+INTEGRATORS = {
+    "XA": ["VDD", "VSS", "IN", "INNA", "OUTA", "R0", "RK", "VG", "VB", "NB", "IT"],
+    "XB": ["VDD", "VSS", "INPB", "INNB", "OUTB", "R0", "RK", "VG", "VB", "NB", "IT"],
+}
+
+PORTS = ["VDD", "VSS", "IN", "OUTA", "OUTB", "IT", "ICONV", "VG", "NB"]
+
+# PLACEMENT
+# Device rows from the bottom up. "A+B" shares the diffusion between A and B, "dummy"
+# is an end dummy tied to the rail, "|" widens the gap. Each row lists the tracks of
+# its channel, bottom track first.
+ROWS = [
+    ("nmos", "XNK1C1+XNK11 XNK1C2+XNK12 XNK1C3+XNK13 XNK1C4+XNK14 XNK1C5+XNK15",
+     "VK IT NB"),
+    ("nmos", "XNK1C6+XNK16 XNK1C7+XNK17 XNK1C8+XNK18 XNK2C1+XNK21 XNR2C1+XNR21",
+     "VK FK FR IT NB"),
+    ("nmos", "XNR2C2+XNR22 XNR2C3+XNR23 XNR2C4+XNR24 XNR1C1+XNR11 XNR1C2+XNR12",
+     "FR VB IT NB"),
+    ("nmos", "XNR1C3+XNR13 XNR1C4+XNR14 XNR1C5+XNR15 XNR1C6+XNR16 XNR1C7+XNR17",
+     "VB IT NB"),
+    ("nmos", "XNR1C8+XNR18 XNGC1+XNG1 XNGC2+XNG2 XNGC3+XNG3 XNGC4+XNG4",
+     "VB VG IT NB"),
+    ("nmos", "XNRC1+XNR1 XNGC5+XNG5 XNRC2+XNR2 XNGC6+XNG6 XNRC3+XNR3",
+     "VG IT NB"),
+    ("nmos", "XNGC7+XNG7 XNRC4+XNR4 XNGC8+XNG8 XNRC5+XNR5 XNGC9+XNG9",
+     "VG IT NB"),
+    ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNRC8+XNR8",
+     "ICONV IT NB"),
+    ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XNA0C1+XNA01 XA.XH6 XB.XH6",
+     "ICONV INNB IN XA.HL XB.HL IT NB"),
+    ("nmos", "XA.XT8C+XA.XT8 XA.XT5C+XA.XT5 XA.XT6C+XA.XT6 XA.XH2 XA.XH3 "
+             "XFBA1C+XFBA1 XFBA2C+XFBA2",
+     "XA.F XA.DM XA.DL XA.CAP XA.HS XA.HD FBA FBAL INNA IT NB"),
+    ("nmos", "XB.XT8C+XB.XT8 XB.XT5C+XB.XT5 XB.XT6C+XB.XT6 XB.XH2 XB.XH3 "
+             "XFAB1C+XFAB1 XFAB2C+XFAB2",
+     "XB.F XB.DM XB.DL XB.CAP XB.HS XB.HD FAB FABL INPB IT NB"),
+    ("pmos", "XR1 XR2 XR3 XK3 | XA.XT9 XA.XH1 XA.XH4 XA.XH5 XA.XL1 | "
+             "XB.XT9 XB.XH1 XB.XH4 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7",
+     "VB FR R0 FK RK VG XA.F XA.HS XA.HD XA.HL XA.CAP XB.F XB.HS XB.HD XB.HL XB.CAP "
+     "OUTA OUTB"),
+    ("pmos", "dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy | dummy XK1 XK2 dummy | "
+             "dummy XA.XT2 XA.XT1 XA.XT3 XA.XT4 dummy | dummy XB.XT2 XB.XT1 XB.XT3 XB.XT4 dummy",
+     "VDD VG R0 FAB FBA OUTA OUTB VK FK RK IN INNA XA.CAP XA.DM INPB INNB XB.CAP XB.DM"),
+]
+
+# Two rows of the capacitor array, top row first: A B B A over B A A B, with a dummy
+# column at each end.
+CAPACITORS = [
+    "dummy XA.XC1 XB.XC1 XB.XC2 XA.XC2 dummy",
+    "dummy XB.XC3 XA.XC3 XA.XC4 XB.XC4 dummy",
+]
+
+# Vertical trunks on Metal4, left to right. The two capacitor nets step down on
+# TopMetal1, whose 1.64 um spacing needs four trunks between them.
+TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK VB FR VK FK IN INNA INPB INNB OUTA OUTB "
+          "ICONV FAB FBA FABL FBAL XA.F XA.DM XA.DL XA.HS XA.HD XA.HL "
+          "XB.F XB.DM XB.DL XB.HS XB.HD XB.HL").split()
+
+# PITCHES AND LAYERS
+GRID = 0.005
+TRUNK_PITCH = 1.0
+TRACK_PITCH = 0.8
+NMOS_GAP = 2.5
+PMOS_GAP = 1.5
+GROUP_GAP = 4.0
+WELL_GAP = 6.0
+ROW_SPACE = 1.0
+CAP_GAP = 5.0
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
+    "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0),
+    "metal5": (67, 0), "topvia1": (125, 0), "topmetal1": (126, 0),
+    "topvia2": (133, 0), "topmetal2": (134, 0),
+    "metal4_pin": (50, 2), "metal4_label": (50, 25),
+}
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def microns(text):
+    scale = {"u": 1.0, "n": 1e-3}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+# NETLIST
+class Device:
+    def __init__(self, name, kind, w, l, fingers, nets):
+        self.name, self.kind, self.w, self.l = name, kind, w, l
+        self.fingers = int(fingers)
+        self.drain, self.gate, self.source, self.bulk = nets
+
+
+def read_table(text, prefix="", netmap=None):
+    devices = []
+    for line in text.strip().splitlines():
+        name, kind, w, l, fingers, *nets = line.split()
+        if netmap is not None:
+            nets = [net if net == "-" else netmap.get(net, prefix + net) for net in nets]
+        devices.append(Device(prefix + name, kind, w, l, fingers, nets))
+    return devices
+
+
+def flat_devices():
+    devices = read_table(RESONATOR)
+    for instance, nets in INTEGRATORS.items():
+        devices += read_table(INTEGRATOR, instance + ".", dict(zip(INTEGRATOR_PORTS, nets)))
+    return {device.name: device for device in devices}
+
+
+# DRAWING
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.layout.technology_name = "sg13g2"
+        self.top = self.layout.create_cell("resonator")
+        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
+        self.cells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        box = db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.top.shapes(self.index[layer]).insert(box)
+
+    def square(self, layer, x, y, half_width, half_height=None):
+        half_height = half_width if half_height is None else half_height
+        self.box(layer, x - half_width, y - half_height, x + half_width, y + half_height)
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer]).insert(db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    def pcell(self, kind, w, l, fingers):
+        key = (kind, w, l, fingers)
+        if key not in self.cells:
+            if kind == "cmim":
+                params = {"w": w, "l": l}
+            else:
+                params = {"w": w, "l": l, "ng": str(fingers)}
+            cell = self.layout.create_cell(kind, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit(f"no PCell {kind} in SG13_dev")
+            self.cells[key] = (cell, Footprint(self.layout, cell))
+        return self.cells[key]
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+
+
+class Footprint:
+    """Contact columns, gates and diffusion of a MOS PCell, read from its shapes."""
+
+    def __init__(self, layout, cell):
+        def boxes(layer):
+            index = layout.find_layer(*LAYERS[layer])
+            found = []
+            if index is not None:
+                for shape in cell.each_shape(index):
+                    if shape.is_box() or shape.is_polygon():
+                        found.append(shape.dbbox())
+            return found
+
+        columns = {}
+        for box in boxes("metal1"):
+            columns[round(box.center().x, 3)] = box
+        self.columns = [columns[x] for x in sorted(columns)]
+        gates = {}
+        for box in boxes("poly"):
+            gates[round(box.center().x, 3)] = box
+        self.gates = [gates[x] for x in sorted(gates)]
+        activ = db.DBox()
+        for box in boxes("activ"):
+            activ += box
+        self.activ = activ
+        self.width = activ.right
+        self.pitch = self.columns[-1].center().x - self.columns[0].center().x if self.columns else 0
+
+
+def via_stack(drawing, x, y, lower, upper):
+    """Vias from metal 'lower' to metal 'upper' (1..5) with pads, at one point."""
+    for level in range(lower, upper + 1):
+        drawing.square(f"metal{level}", x, y, 0.2)
+        if level < upper:
+            drawing.square(f"via{level}", x, y, 0.095)
+
+
+# ROWS
+class Terminal:
+    def __init__(self, x, net, kind, box, shared=False):
+        self.x, self.net, self.kind, self.box, self.shared = x, net, kind, box, shared
+
+
+def parse_items(text, devices):
+    items = []
+    for token in text.split():
+        if token == "|":
+            items.append("gap")
+        elif token == "dummy":
+            items.append("dummy")
+        else:
+            chain = [devices[name] for name in token.split("+")]
+            items.append(chain)
+    return items
+
+
+def chain_columns(chain):
+    """Net of each contact column and each gate along a chain of one or two devices."""
+    if len(chain) == 1:
+        device = chain[0]
+        columns = [device.source if index % 2 == 0 else device.drain
+                   for index in range(device.fingers + 1)]
+        return columns, [device.gate] * device.fingers
+    first, second = chain
+    shared = {first.drain, first.source} & {second.drain, second.source}
+    if len(shared) != 1 or first.fingers != 1 or second.fingers != 1 or first.w != second.w:
+        raise SystemExit(f"cannot share a diffusion between {first.name} and {second.name}")
+    middle = shared.pop()
+    outer_first = first.source if first.drain == middle else first.drain
+    outer_second = second.source if second.drain == middle else second.drain
+    return [outer_first, middle, outer_second], [first.gate, second.gate]
+
+
+def net_uses(devices):
+    uses = {}
+    for device in devices.values():
+        for net in (device.drain, device.gate, device.source):
+            if net != "-":
+                uses[net] = uses.get(net, 0) + 1
+    return uses
+
+
+def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, trunk_x, trunk_points):
+    items = parse_items(items_text, devices)
+    rail = "VSS" if kind == "nmos" else "VDD"
+    gap = NMOS_GAP if kind == "nmos" else PMOS_GAP
+    tracks = tracks.split()
+
+    # dummies copy the nearest device
+    for index, item in enumerate(items):
+        if item == "dummy":
+            neighbour = next((other for other in items[index + 1:] if isinstance(other, list)), None)
+            if neighbour is None:
+                neighbour = next(other for other in reversed(items[:index]) if isinstance(other, list))
+            model = neighbour[0]
+            dummy = Device(f"dummy{index}", model.kind, model.w, model.l, model.fingers,
+                           [rail, rail, rail, rail])
+            items[index] = [dummy]
+    height = 0.0
+    for item in items:
+        if isinstance(item, list):
+            for device in item:
+                cell, footprint = drawing.pcell(device.kind, device.w, device.l, device.fingers)
+                height = max(height, footprint.activ.top)
+
+    rail_height = 0.6
+    y_device = y_base + rail_height + 1.0
+    y_via = y_device + height + 0.6
+    y_top_rail = y_via + 0.6 if kind == "pmos" else None
+    y_channel = (y_top_rail + rail_height if y_top_rail else y_via + 0.2) + 1.0
+    track_y = {net: y_channel + index * TRACK_PITCH for index, net in enumerate(tracks)}
+
+    # devices
+    x = x_start
+    terminals = []
+    runs = []
+    for item in items:
+        if item == "gap":
+            x += GROUP_GAP
+            continue
+        well = item[0].bulk if kind == "pmos" else rail
+        if runs and runs[-1][0] != well:
+            x += WELL_GAP
+        if not runs or runs[-1][0] != well:
+            runs.append([well, x, x])
+        columns, gates = chain_columns(item)
+        x_item = x
+        column_boxes, gate_boxes = [], []
+        for device in item:
+            cell, footprint = drawing.pcell(device.kind, device.w, device.l, device.fingers)
+            drawing.place(cell, x, y_device)
+            start = 0 if not column_boxes else 1
+            column_boxes += [box.moved(db.DVector(x, y_device)) for box in footprint.columns[start:]]
+            gate_boxes += [box.moved(db.DVector(x, y_device)) for box in footprint.gates]
+            x += footprint.pitch
+            width_end = x - footprint.pitch + footprint.width
+        if len(column_boxes) != len(columns) or len(gate_boxes) != len(gates):
+            raise SystemExit(f"unexpected PCell shape for {item[0].name}")
+        for index, (net, box) in enumerate(zip(columns, column_boxes)):
+            shared = len(item) == 2 and index == 1
+            terminals.append(Terminal(box.center().x, net, "column", box, shared))
+        for net, box in zip(gates, gate_boxes):
+            terminals.append(Terminal(box.center().x, net, "gate", box))
+        x = width_end
+        runs[-1][2] = x
+        x += gap
+    x_end = x - gap
+
+    # taps and wells
+    for well, x0, x1 in runs:
+        rails = [y_base] + ([y_top_rail] if y_top_rail is not None and well == rail else [])
+        for y in rails:
+            drawing.box("activ", x0 - 0.3, y, x1 + 0.3, y + rail_height)
+            count = int((x1 - x0 + 0.6 - 0.4) / 1.0) + 1
+            for step in range(count):
+                drawing.square("cont", x0 - 0.1 + step * 1.0, y + rail_height / 2, 0.08)
+            if kind == "nmos":
+                drawing.box("psd", x0 - 0.4, y - 0.1, x1 + 0.4, y + rail_height + 0.1)
+            if well != rail:
+                drawing.box("metal1", x0 - 0.3, y, x1 + 0.3, y + rail_height)
+        if kind == "pmos":
+            top = (y_top_rail + rail_height if well == rail else y_via) + 0.5
+            drawing.box("nwell", x0 - 1.0, y_base - 0.5, x1 + 1.0, top)
+    wells = [run[0] for run in runs]
+    last_main = len(wells) - 1 - wells[::-1].index(rail)
+    if rail not in wells or any(well != rail for well in wells[:last_main]):
+        raise SystemExit("a well island must come after the rail's own devices")
+    rail_end = runs[last_main][2] + 0.3
+    x_rail = trunk_x[rail]
+    for y in [y_base] + ([y_top_rail] if y_top_rail is not None else []):
+        drawing.box("metal1", x_rail - 0.3, y, rail_end, y + rail_height)
+        via_stack(drawing, x_rail, y + rail_height / 2, 1, 4)
+        trunk_points.setdefault(rail, []).append(y + rail_height / 2)
+
+    # terminals
+    run_of = lambda x: next(run for run in runs if run[1] - 0.5 <= x <= run[2] + 0.5)
+    stubs = {}
+    for terminal in terminals:
+        box = terminal.box
+        if terminal.kind == "column":
+            well = run_of(terminal.x)[0] if kind == "pmos" else rail
+            if terminal.net == well:
+                drawing.box("metal1", box.left, y_base + rail_height - 0.1, box.right, box.bottom + 0.1)
+            if terminal.net == rail or uses.get(terminal.net, 0) <= (2 if terminal.shared else 1):
+                continue
+            drawing.box("metal1", box.left, box.top - 0.1, box.right, y_via)
+            drawing.square("metal1", terminal.x, y_via, 0.15, 0.2)
+        else:
+            drawing.box("poly", terminal.x - 0.25, box.top - 0.05, terminal.x + 0.25, y_via + 0.25)
+            drawing.square("cont", terminal.x, y_via, 0.08)
+            drawing.square("metal1", terminal.x, y_via, 0.15, 0.2)
+        if terminal.net not in track_y:
+            raise SystemExit(f"row at y={y_base:.1f}: no track for net {terminal.net}")
+        y_track = track_y[terminal.net]
+        drawing.square("via1", terminal.x, y_via, 0.095)
+        drawing.box("metal2", terminal.x - 0.15, y_via - 0.2, terminal.x + 0.15, y_track + 0.15)
+        drawing.square("via2", terminal.x, y_track, 0.095)
+        stubs.setdefault(terminal.net, []).append(terminal.x)
+
+    # channel
+    for net, y_track in track_y.items():
+        xs = stubs.get(net, [])
+        if net in trunk_x:
+            xs = xs + [trunk_x[net]]
+            drawing.square("via3", trunk_x[net], y_track, 0.095)
+            trunk_points.setdefault(net, []).append(y_track)
+        if not stubs.get(net):
+            raise SystemExit(f"row at y={y_base:.1f}: track {net} has no terminal")
+        drawing.box("metal3", min(xs) - 0.15, y_track - 0.15, max(xs) + 0.15, y_track + 0.15)
+
+    return y_channel + (len(tracks) - 1) * TRACK_PITCH + 0.15 + ROW_SPACE, x_end
+
+
+# CAPACITOR ARRAY
+def draw_capacitors(drawing, y_base, x_start, devices, trunk_x, trunk_points):
+    rows = [row.split() for row in CAPACITORS]
+    nets = sorted({devices[name].drain for row in rows for name in row if name != "dummy"})
+    unit = next(devices[name] for row in rows for name in row if name != "dummy")
+    cell, footprint = drawing.pcell("cmim", unit.w, unit.l, 1)
+    w, l = microns(unit.w), microns(unit.l)
+    margin = 6.0
+    y0 = y_base + margin
+    x_end = x_start + len(rows[0]) * (w + CAP_GAP) - CAP_GAP
+    y_end = y0 + len(rows) * (l + CAP_GAP) - CAP_GAP
+
+    # bottom plate
+    drawing.box("metal5", x_start - 0.6, y0 - margin + 1.0, x_end + 0.6, y_end + margin - 1.0)
+    drawing.box("metal5", trunk_x["VSS"] - 0.5, y0 - margin + 1.0, x_start, y0 - margin + 3.0)
+    drawing.square("via4", trunk_x["VSS"], y0 - margin + 2.0, 0.095)
+    trunk_points["VSS"].append(y0 - margin + 2.0)
+
+    strips = {net: [] for net in nets}
+    for row_index, row in enumerate(rows):
+        y = y_end - (row_index + 1) * l - row_index * CAP_GAP
+        for column, name in enumerate(row):
+            x = x_start + column * (w + CAP_GAP)
+            drawing.place(cell, x, y)
+            if name == "dummy":
+                # top plate tied to the bottom plate through a tab outside the MIM
+                outward = 1 if row_index == 0 else -1
+                edge = y + l if outward > 0 else y
+                drawing.box("topmetal1", x + 8, edge - outward * 2, x + w - 8, edge + outward * 4.5)
+                for step in range(3):
+                    drawing.square("topvia1", x + 12 + step * 4, edge + outward * 3.2, 0.21)
+                continue
+            net = devices[name].drain
+            strip_y = y + l * (0.3 if nets.index(net) == 0 else 0.7)
+            strips[net].append((strip_y, x))
+            for step in range(6):
+                drawing.square("topvia2", x + 3.5 + step * 5, strip_y, 0.45)
+
+    for net, placed in strips.items():
+        xt = trunk_x[net]
+        ys = sorted({y for y, _ in placed})
+        for y in ys:
+            right = max(x for y_strip, x in placed if y_strip == y) + w - 1.0
+            drawing.box("topmetal2", xt - 1.1, y - 2.0, right, y + 2.0)
+            drawing.square("topvia2", xt, y, 0.45)
+        drawing.box("topmetal1", xt - 1.1, ys[0] - 1.1, xt + 1.1, ys[-1] + 1.1)
+        drawing.square("topvia1", xt, ys[0], 0.21)
+        drawing.square("metal5", xt, ys[0], 0.5)
+        drawing.square("via4", xt, ys[0], 0.095)
+        trunk_points.setdefault(net, []).append(ys[0])
+    return y_end + margin, x_end
+
+
+# TOP
+def main(output):
+    devices = flat_devices()
+    uses = net_uses(devices)
+    drawing = Drawing()
+
+    trunk_x = {net: 1.0 + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
+    x_start = 1.0 + len(TRUNKS) * TRUNK_PITCH + 3.0
+    trunk_points = {}
+
+    placed = set()
+    y = 0.0
+    width = 0.0
+    for kind, items, tracks in ROWS:
+        for token in items.split():
+            placed.update(name for name in token.split("+") if name in devices)
+        y, x_end = draw_row(drawing, kind, items, tracks, y, x_start, devices, uses, trunk_x, trunk_points)
+        width = max(width, x_end)
+    placed.update(name for row in CAPACITORS for name in row.split() if name in devices)
+    missing = sorted(set(devices) - placed)
+    if missing:
+        raise SystemExit("devices not placed: " + " ".join(missing))
+    y, x_end = draw_capacitors(drawing, y, x_start, devices, trunk_x, trunk_points)
+    width = max(width, x_end)
+
+    # trunks and port labels
+    for net, points in trunk_points.items():
+        x = trunk_x[net]
+        drawing.box("metal4", x - 0.2, min(points) - 0.3, x + 0.2, max(points) + 0.3)
+    for port in PORTS:
+        if port not in trunk_points:
+            raise SystemExit(f"port {port} has no trunk")
+        x, y_pin = trunk_x[port], min(trunk_points[port])
+        drawing.box("metal4_pin", x - 0.2, y_pin - 0.3, x + 0.2, y_pin + 0.3)
+        drawing.label("metal4_label", port, x, y_pin)
+
+    drawing.top.flatten(-1, True)
+    drawing.layout.cleanup()
+    drawing.layout.write(output)
+    box = drawing.top.dbbox()
+    print(f"resonator: {box.width():.1f} um x {box.height():.1f} um, {len(devices)} devices -> {output}")
+
+
+main(globals().get("output", "build/layout/resonator.gds"))
