@@ -1,7 +1,7 @@
 CONFIG := signoff/wailog.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff bench clean
+.PHONY: setup main test signoff bench layout layout-png lvs-kit clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -20,6 +20,32 @@ BENCH ?= main
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# LAYOUT
+# layout/resonator.py draws build/layout/resonator.gds. doc/resonator_layout.png is
+# generated from that GDS by layout-png and committed; the GDS never is.
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
+
+layout:
+	mkdir -p build/layout
+	$(KLAYOUT) -rd output=build/layout/resonator.gds -r layout/resonator.py
+
+layout-png: layout
+	$(KLAYOUT) -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png -r layout/render.py
+
+# The kit's own LVS on the same GDS. run_lvs.py exits 0 on a mismatch too, so its log decides.
+lvs-kit: layout
+	rm -rf build/lvs-kit
+	mkdir -p build/lvs-kit
+	$(PYTHON) layout/cdl.py ip/integrator.spice ip/resonator.spice > build/lvs-kit/resonator.cdl
+	$(PYTHON) $(KIT_LVS)/run_lvs.py --layout=build/layout/resonator.gds \
+		--netlist=build/lvs-kit/resonator.cdl --topcell=resonator \
+		--run_dir=build/lvs-kit/run > build/lvs-kit/lvs.log 2>&1 || true
+	@grep -q "Congratulations! Netlists match" build/lvs-kit/run/resonator.log \
+		&& echo "lvs-kit: resonator matches ip/resonator.spice" \
+		|| { tail -20 build/lvs-kit/lvs.log; echo "lvs-kit: resonator does not match"; exit 1; }
 
 clean:
 	rm -rf build spec
