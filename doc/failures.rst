@@ -129,3 +129,32 @@ The capacitor side alone, at this m and C, allows about 42 dB. Reaching 40 dB ne
 other sources cut to about a quarter of their present noise power, or more capacitance
 than the plan's 12 pF, or a larger m at a THD near the limit. The row stays open with
 its best figure.
+
+Resonator layout
+================
+
+These failures were met while drawing the resonator core and signing it off on its
+own.
+
+Kit LVS read an empty schematic
+-------------------------------
+The kit's KLayout LVS, given ip/resonator.spice and ip/integrator.spice as they are,
+reported a mismatch against a schematic with no circuit at all. Its netlist reader
+takes MOS devices as M elements and MIM capacitors as C elements, while our netlists
+call the kit's models as subcircuits. A short conversion (layout/cdl.py) writes the
+same circuit in that form, keeping only w and l, and the kit's LVS then matches.
+The kit's run_lvs.py also exits 0 when the netlists differ, so the make target reads
+the verdict from its log.
+
+Core bench did not find its operating point
+-------------------------------------------
+The first core bench drew the conveyor's dc from IN with a behavioural current
+source. Gmin stepping, source stepping and the transient op all failed, with every
+node voltage NaN. A linear current-controlled source converged at 0.3 I_T but not at
+0.35 I_T, so the bench was at the mercy of the start values. An ideal sink can pull IN
+far below VSS during the iterations, which the conveyor's NMOS output cannot. The
+bench now sinks the dc through a copy of that device (0.5u/20u, mirrored from
+0.3 I_T), and the operating point converges at every corner. The copy also carries
+about 16 % more than its nominal current at the drain voltage of node A, as the
+conveyor's output does in the channel, and the B-to-A carrier then reads -1.25 UT
+against -1.26 UT in the channel. With the ideal 0.3 I_T it read -1.46 UT.
