@@ -549,7 +549,7 @@ def draw_capacitors(drawing, y_base, x_start, devices, trunk_x, trunk_points):
         ys = sorted({y for y, _ in placed})
         for y in ys:
             right = max(x for y_strip, x in placed if y_strip == y) + w - 1.0
-            drawing.box("topmetal2", xt - 1.1, y - 2.0, right, y + 2.0)
+            drawing.box("topmetal2", xt - 1.2, y - 1.2, right, y + 1.2)
             drawing.square("topvia2", xt, y, 0.45)
         drawing.box("topmetal1", xt - 1.1, ys[0] - 1.1, xt + 1.1, ys[-1] + 1.1)
         drawing.square("topvia1", xt, ys[0], 0.21)
