@@ -4,22 +4,22 @@ import klayout.db as db
 # name, kind, w, l, fingers, then drain, gate, source and bulk. A MIM capacitor has its
 # top plate in the drain place and its bottom plate in the source place.
 RESONATOR = """
-XNRC1     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR1      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC2     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR2      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC3     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR3      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC4     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR4      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC5     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR5      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC6     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR6      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC7     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR7      nmos  1u    20u   1   NB     NB     VSS    VSS
-XNRC8     nmos  1u    20u   1   IT     IT     NB     VSS
-XNR8      nmos  1u    20u   1   NB     NB     VSS    VSS
+XNRC1     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR1      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC2     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR2      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC3     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR3      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC4     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR4      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC5     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR5      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC6     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR6      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XNRC7     nmos  1u    20u   1   IT     IT     NRL    VSS
+XNR7      nmos  1u    20u   1   NRL    NB     VSS    VSS
+XPS       pmos  1u    4u    1   NB     NB     NRL    NRL
+XNS       nmos  1u    20u   1   NB     NB     VSS    VSS
 XNGC1     nmos  1u    20u   1   VG     IT     NGL1   VSS
 XNG1      nmos  1u    20u   1   NGL1   NB     VSS    VSS
 XNGC2     nmos  1u    20u   1   VG     IT     NGL2   VSS
@@ -44,12 +44,20 @@ XNCVC2    nmos  1u    20u   1   ICONV  IT     NCVL2  VSS
 XNCV2     nmos  1u    20u   1   NCVL2  NB     VSS    VSS
 XNCVC3    nmos  1u    20u   1   ICONV  IT     NCVL3  VSS
 XNCV3     nmos  1u    20u   1   NCVL3  NB     VSS    VSS
-XNB0C1    nmos  1u    20u   1   INNB   IT     NB0L1  VSS
+XNB0C1    nmos  1u    20u   1   INPB   IT     NB0L1  VSS
 XNB01     nmos  1u    20u   1   NB0L1  NB     VSS    VSS
-XNB0C2    nmos  1u    20u   1   INNB   IT     NB0L2  VSS
+XNB0C2    nmos  1u    20u   1   INPB   IT     NB0L2  VSS
 XNB02     nmos  1u    20u   1   NB0L2  NB     VSS    VSS
-XNA0C1    nmos  1u    20u   1   IN     IT     NA0L1  VSS
-XNA01     nmos  1u    20u   1   NA0L1  NB     VSS    VSS
+XNYC1     nmos  1u    20u   1   INNA   IT     NYL1   VSS
+XNY1      nmos  1u    20u   1   NYL1   NB     VSS    VSS
+XNYC2     nmos  1u    20u   1   INNA   IT     NYL2   VSS
+XNY2      nmos  1u    20u   1   NYL2   NB     VSS    VSS
+XNYC3     nmos  1u    20u   1   INNA   IT     NYL3   VSS
+XNY3      nmos  1u    20u   1   NYL3   NB     VSS    VSS
+XNYC4     nmos  1u    20u   1   INNA   IT     NYL4   VSS
+XNY4      nmos  1u    20u   1   NYL4   NB     VSS    VSS
+XNYC5     nmos  1u    20u   1   INNA   IT     NYL5   VSS
+XNY5      nmos  1u    20u   1   NYL5   NB     VSS    VSS
 XR1       pmos  2u    2u    1   VB     VB     VDD    VDD
 XNR1C1    nmos  1u    20u   1   VB     IT     NR1L1  VSS
 XNR11     nmos  1u    20u   1   NR1L1  NB     VSS    VSS
@@ -102,17 +110,24 @@ XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
 XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
 XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD
 XGAB2     pmos  20u   2u    1   FAB    VG     OUTA   VDD
-XFAB1C    nmos  1u    10u   1   FAB    FAB    FABL   VSS
-XFAB1     nmos  1u    10u   1   FABL   FABL   VSS    VSS
-XFAB2C    nmos  1u    10u   1   INPB   FAB    FABO   VSS
-XFAB2     nmos  1u    10u   1   FABO   FABL   VSS    VSS
+XFABC1    nmos  1u    20u   1   INNB   IT     FAB    VSS
+XFABC2    nmos  1u    20u   1   INNB   IT     FAB    VSS
+XFAB1     nmos  1u    20u   1   FAB    NB     VSS    VSS
+XFAB2     nmos  1u    20u   1   FAB    NB     VSS    VSS
+XFAB3     nmos  1u    20u   1   FAB    NB     VSS    VSS
+XFAB4     nmos  1u    20u   1   FAB    NB     VSS    VSS
 XGBA1     pmos  20u   2u    1   FBA    VG     OUTB   VDD
 XGBA2     pmos  20u   2u    1   FBA    VG     OUTB   VDD
 XGQ1      pmos  20u   2u    1   FBA    VG     OUTA   VDD
-XFBA1C    nmos  1u    10u   1   FBA    FBA    FBAL   VSS
-XFBA1     nmos  1u    10u   1   FBAL   FBAL   VSS    VSS
-XFBA2C    nmos  1u    10u   1   INNA   FBA    FBAO   VSS
-XFBA2     nmos  1u    10u   1   FBAO   FBAL   VSS    VSS
+XFBAC1    nmos  1u    20u   1   IN     IT     FBA    VSS
+XFBAC2    nmos  1u    20u   1   IN     IT     FBA    VSS
+XFBAC3    nmos  1u    20u   1   IN     IT     FBA    VSS
+XFBA1     nmos  1u    20u   1   FBA    NB     VSS    VSS
+XFBA2     nmos  1u    20u   1   FBA    NB     VSS    VSS
+XFBA3     nmos  1u    20u   1   FBA    NB     VSS    VSS
+XFBA4     nmos  1u    20u   1   FBA    NB     VSS    VSS
+XFBA5     nmos  1u    20u   1   FBA    NB     VSS    VSS
+XFBA6     nmos  1u    20u   1   FBA    NB     VSS    VSS
 """
 
 INTEGRATOR = """
@@ -121,9 +136,23 @@ XT2       pmos  20u   2u    1   CAP    INP    RK     VDD
 XT3       pmos  20u   2u    1   INN    INN    OUT    VDD
 XT4       pmos  20u   2u    1   DM     INN    RK     VDD
 XT5C      nmos  1u    4u    1   DM     DM     DL     VSS
-XT5       nmos  1u    4u    1   DL     DL     VSS    VSS
+XT5_0     nmos  1u    0.13u 1   DL     DL     T5S1   VSS
+XT5_1     nmos  1u    0.13u 1   T5S1   DL     T5S2   VSS
+XT5_2     nmos  1u    0.13u 1   T5S2   DL     T5S3   VSS
+XT5_3     nmos  1u    0.13u 1   T5S3   DL     T5S4   VSS
+XT5_4     nmos  1u    0.13u 1   T5S4   DL     T5S5   VSS
+XT5_5     nmos  1u    0.13u 1   T5S5   DL     T5S6   VSS
+XT5_6     nmos  1u    0.13u 1   T5S6   DL     T5S7   VSS
+XT5_7     nmos  1u    0.13u 1   T5S7   DL     VSS    VSS
 XT6C      nmos  1u    4u    1   CAP    DM     DO     VSS
-XT6       nmos  1u    4u    1   DO     DL     VSS    VSS
+XT6_0     nmos  1u    0.13u 1   DO     DL     T6S1   VSS
+XT6_1     nmos  1u    0.13u 1   T6S1   DL     T6S2   VSS
+XT6_2     nmos  1u    0.13u 1   T6S2   DL     T6S3   VSS
+XT6_3     nmos  1u    0.13u 1   T6S3   DL     T6S4   VSS
+XT6_4     nmos  1u    0.13u 1   T6S4   DL     T6S5   VSS
+XT6_5     nmos  1u    0.13u 1   T6S5   DL     T6S6   VSS
+XT6_6     nmos  1u    0.13u 1   T6S6   DL     T6S7   VSS
+XT6_7     nmos  1u    0.13u 1   T6S7   DL     VSS    VSS
 XC1       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
@@ -132,10 +161,13 @@ XT7       pmos  4u    2u    1   F      CAP    OUT    OUT
 XT8C      nmos  8u    20u   1   F      NC     FL     VSS
 XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
 XT9       pmos  1u    8u    1   OUT    F      VDD    VDD
-XH1       pmos  2u    2u    1   HS     VG     OUT    VDD
+XH1       pmos  20u   2u    1   HS     VG     OUT    VDD
 XH2       nmos  0.5u  10u   1   HS     HS     VSS    VSS
 XH3       nmos  0.5u  10u   1   HD     HS     VSS    VSS
-XH4       pmos  2u    2u    1   HD     VB     VDD    VDD
+XH4       pmos  2u    2u    1   HR     VB     VDD    VDD
+XH8       pmos  0.5u  0.5u  1   HD     HL     HR     VDD
+XH9       nmos  0.5u  10u   1   HR     HL     VSS    VSS
+XH7       pmos  2u    8u    1   HD     VB     VDD    VDD
 XH5       pmos  0.5u  2u    1   HL     HD     CAP    VDD
 XH6       nmos  1u    20u   1   HL     NB     VSS    VSS
 XL1       pmos  0.15u 20u   1   CAP    OUT    R0     VDD
@@ -150,9 +182,23 @@ INTEGRATORS = {
 PORTS = ["VDD", "VSS", "IN", "OUTA", "OUTB", "IT", "ICONV", "VG", "NB"]
 
 # PLACEMENT
-# Device rows from the bottom up. "A+B" shares the diffusion between A and B, "dummy"
-# is an end dummy tied to the rail, "|" widens the gap. Each row lists the tracks of
-# its channel, bottom track first.
+# Device rows from the bottom up. "A+B+C" shares the diffusion along a series chain,
+# "dummy" is an end dummy tied to the rail, "|" widens the gap. Each row lists the tracks
+# of its channel, bottom track first.
+def discharge_pair(instance):
+    """Both discharge stacks of one integrator on one strip, mirrored about a VSS column."""
+    left = ["XT5C"] + [f"XT5_{index}" for index in range(8)]
+    right = [f"XT6_{index}" for index in reversed(range(8))] + ["XT6C"]
+    return "+".join(instance + "." + name for name in left + right)
+
+
+def integrator_row(instance):
+    items = (f"{instance}.XT8C+{instance}.XT8 {discharge_pair(instance)} "
+             f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
+    tracks = " ".join(f"{instance}.{net}" for net in "F DM DL CAP HS HD HR HL".split())
+    return ("nmos", items, tracks + " IT NB")
+
+
 ROWS = [
     ("nmos", "XNK1C1+XNK11 XNK1C2+XNK12 XNK1C3+XNK13 XNK1C4+XNK14 XNK1C5+XNK15",
      "VK IT NB"),
@@ -165,23 +211,25 @@ ROWS = [
     ("nmos", "XNR1C8+XNR18 XNGC1+XNG1 XNGC2+XNG2 XNGC3+XNG3 XNGC4+XNG4",
      "VB VG IT NB"),
     ("nmos", "XNRC1+XNR1 XNGC5+XNG5 XNRC2+XNR2 XNGC6+XNG6 XNRC3+XNR3",
-     "VG IT NB"),
+     "VG NRL IT NB"),
     ("nmos", "XNGC7+XNG7 XNRC4+XNR4 XNGC8+XNG8 XNRC5+XNR5 XNGC9+XNG9",
-     "VG IT NB"),
-    ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNRC8+XNR8",
-     "ICONV IT NB"),
-    ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XNA0C1+XNA01 XA.XH6 XB.XH6",
-     "ICONV INNB IN XA.HL XB.HL IT NB"),
-    ("nmos", "XA.XT8C+XA.XT8 XA.XT5C+XA.XT5 XA.XT6C+XA.XT6 XA.XH2 XA.XH3 "
-             "XFBA1C+XFBA1 XFBA2C+XFBA2",
-     "XA.F XA.DM XA.DL XA.CAP XA.HS XA.HD FBA FBAL INNA IT NB"),
-    ("nmos", "XB.XT8C+XB.XT8 XB.XT5C+XB.XT5 XB.XT6C+XB.XT6 XB.XH2 XB.XH3 "
-             "XFAB1C+XFAB1 XFAB2C+XFAB2",
-     "XB.F XB.DM XB.DL XB.CAP XB.HS XB.HD FAB FABL INPB IT NB"),
-    ("pmos", "XR1 XR2 XR3 XK3 | XA.XT9 XA.XH1 XA.XH4 XA.XH5 XA.XL1 | "
-             "XB.XT9 XB.XH1 XB.XH4 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7",
-     "VB FR R0 FK RK VG XA.F XA.HS XA.HD XA.HL XA.CAP XB.F XB.HS XB.HD XB.HL XB.CAP "
-     "OUTA OUTB"),
+     "VG NRL IT NB"),
+    ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNS",
+     "ICONV NRL IT NB"),
+    ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XNYC1+XNY1 XNYC2+XNY2",
+     "ICONV INPB INNA IT NB"),
+    ("nmos", "XNYC3+XNY3 XNYC4+XNY4 XNYC5+XNY5 XFAB3 XFAB4",
+     "INNA FAB IT NB"),
+    ("nmos", "XFABC1+XFAB1 XFABC2+XFAB2 XFBAC1+XFBA1 XFBAC2+XFBA2 XFBAC3+XFBA3",
+     "INNB FAB IN FBA IT NB"),
+    ("nmos", "XFBA4 XFBA5 XFBA6",
+     "FBA NB"),
+    integrator_row("XA"),
+    integrator_row("XB"),
+    ("pmos", "XR1 XR2 XR3 XK3 | XA.XT9 XA.XH1 XA.XH4 XA.XH7 XA.XH8 XA.XH5 XA.XL1 | "
+             "XB.XT9 XB.XH1 XB.XH4 XB.XH7 XB.XH8 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS",
+     "VB FR R0 FK RK VG XA.F XA.HS XA.HD XA.HR XA.HL XA.CAP "
+     "XB.F XB.HS XB.HD XB.HR XB.HL XB.CAP OUTA OUTB NB NRL"),
     ("pmos", "dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy | dummy XK1 XK2 dummy | "
              "dummy XA.XT2 XA.XT1 XA.XT3 XA.XT4 dummy | dummy XB.XT2 XB.XT1 XB.XT3 XB.XT4 dummy",
      "VDD VG R0 FAB FBA OUTA OUTB VK FK RK IN INNA XA.CAP XA.DM INPB INNB XB.CAP XB.DM"),
@@ -197,8 +245,8 @@ CAPACITORS = [
 # Vertical trunks on Metal4, left to right. The two capacitor nets step down on
 # TopMetal1, whose 1.64 um spacing needs four trunks between them.
 TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK VB FR VK FK IN INNA INPB INNB OUTA OUTB "
-          "ICONV FAB FBA FABL FBAL XA.F XA.DM XA.DL XA.HS XA.HD XA.HL "
-          "XB.F XB.DM XB.DL XB.HS XB.HD XB.HL").split()
+          "ICONV FAB FBA NRL XA.F XA.DM XA.DL XA.HS XA.HD XA.HR XA.HL "
+          "XB.F XB.DM XB.DL XB.HS XB.HD XB.HR XB.HL").split()
 
 # PITCHES AND LAYERS
 GRID = 0.005
@@ -350,20 +398,40 @@ def parse_items(text, devices):
 
 
 def chain_columns(chain):
-    """Net of each contact column and each gate along a chain of one or two devices."""
+    """Net of each contact column and each gate along a series chain of devices."""
     if len(chain) == 1:
         device = chain[0]
         columns = [device.source if index % 2 == 0 else device.drain
                    for index in range(device.fingers + 1)]
         return columns, [device.gate] * device.fingers
-    first, second = chain
-    shared = {first.drain, first.source} & {second.drain, second.source}
-    if len(shared) != 1 or first.fingers != 1 or second.fingers != 1 or first.w != second.w:
-        raise SystemExit(f"cannot share a diffusion between {first.name} and {second.name}")
-    middle = shared.pop()
-    outer_first = first.source if first.drain == middle else first.drain
-    outer_second = second.source if second.drain == middle else second.drain
-    return [outer_first, middle, outer_second], [first.gate, second.gate]
+    links = []
+    for first, second in zip(chain, chain[1:]):
+        shared = {first.drain, first.source} & {second.drain, second.source}
+        if len(shared) != 1 or first.fingers != 1 or second.fingers != 1 or first.w != second.w:
+            raise SystemExit(f"cannot share a diffusion between {first.name} and {second.name}")
+        links.append(shared.pop())
+    ends = []
+    for device, inner in ((chain[0], links[0]), (chain[-1], links[-1])):
+        ends.append(device.source if device.drain == inner else device.drain)
+    return [ends[0]] + links + [ends[1]], [device.gate for device in chain]
+
+
+def gate_groups(gates):
+    """Neighbouring short gates on one net share one poly bar, contacted over its middle gate."""
+    groups = []
+    for net, box in gates:
+        short = box.width() < 0.5
+        if groups and groups[-1][0] == net and short and box.left - groups[-1][1][-1].right < 0.8:
+            groups[-1][1].append(box)
+        else:
+            groups.append([net, [box]])
+    found = []
+    for net, boxes in groups:
+        bar = boxes[0].dup()
+        for box in boxes[1:]:
+            bar += box
+        found.append((net, bar, boxes[len(boxes) // 2].center().x, len(boxes) > 1))
+    return found
 
 
 def net_uses(devices):
@@ -432,10 +500,10 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
         if len(column_boxes) != len(columns) or len(gate_boxes) != len(gates):
             raise SystemExit(f"unexpected PCell shape for {item[0].name}")
         for index, (net, box) in enumerate(zip(columns, column_boxes)):
-            shared = len(item) == 2 and index == 1
+            shared = 0 < index < len(columns) - 1
             terminals.append(Terminal(box.center().x, net, "column", box, shared))
-        for net, box in zip(gates, gate_boxes):
-            terminals.append(Terminal(box.center().x, net, "gate", box))
+        for net, box, x_contact, bar in gate_groups(zip(gates, gate_boxes)):
+            terminals.append(Terminal(x_contact, net, "gate", box, bar))
         x = width_end
         runs[-1][2] = x
         x += gap
@@ -469,7 +537,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
 
     # terminals
     run_of = lambda x: next(run for run in runs if run[1] - 0.5 <= x <= run[2] + 0.5)
-    stubs = {}
+    routed = []
     for terminal in terminals:
         box = terminal.box
         if terminal.kind == "column":
@@ -478,17 +546,30 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
                 drawing.box("metal1", box.left, y_base + rail_height - 0.1, box.right, box.bottom + 0.1)
             if terminal.net == rail or uses.get(terminal.net, 0) <= (2 if terminal.shared else 1):
                 continue
-            drawing.box("metal1", box.left, box.top - 0.1, box.right, y_via)
-            drawing.square("metal1", terminal.x, y_via, 0.15, 0.2)
-        else:
-            drawing.box("poly", terminal.x - 0.25, box.top - 0.05, terminal.x + 0.25, y_via + 0.25)
-            drawing.square("cont", terminal.x, y_via, 0.08)
-            drawing.square("metal1", terminal.x, y_via, 0.15, 0.2)
         if terminal.net not in track_y:
             raise SystemExit(f"row at y={y_base:.1f}: no track for net {terminal.net}")
+        routed.append(terminal)
+
+    # Short gates put the stubs of one device closer than a 0.3 um pad allows, so those
+    # stubs narrow to 0.21 um, the least that still encloses a via by 0.01 um.
+    xs = sorted(terminal.x for terminal in routed)
+    stubs = {}
+    for terminal in routed:
+        box = terminal.box
+        nearest = min((abs(terminal.x - x) for x in xs if x != terminal.x), default=10.0)
+        half = 0.105 if nearest < 0.6 else 0.15
+        if terminal.kind == "column":
+            drawing.box("metal1", box.left, box.top - 0.1, box.right, y_via)
+        else:
+            left, right = terminal.x - 0.25, terminal.x + 0.25
+            if terminal.shared:
+                left, right = min(left, box.left), max(right, box.right)
+            drawing.box("poly", left, box.top - 0.05, right, y_via + 0.25)
+            drawing.square("cont", terminal.x, y_via, 0.08)
+        drawing.square("metal1", terminal.x, y_via, half, 0.2)
         y_track = track_y[terminal.net]
         drawing.square("via1", terminal.x, y_via, 0.095)
-        drawing.box("metal2", terminal.x - 0.15, y_via - 0.2, terminal.x + 0.15, y_track + 0.15)
+        drawing.box("metal2", terminal.x - half, y_via - 0.2, terminal.x + half, y_track + 0.15)
         drawing.square("via2", terminal.x, y_track, 0.095)
         stubs.setdefault(terminal.net, []).append(terminal.x)
 
