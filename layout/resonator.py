@@ -193,10 +193,12 @@ def discharge_pair(instance):
 
 
 def integrator_row(instance):
-    items = (f"{instance}.XT8C+{instance}.XT8 {discharge_pair(instance)} "
+    items = (f"{discharge_pair(instance)} {instance}.XT8C+{instance}.XT8 "
              f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
-    tracks = " ".join(f"{instance}.{net}" for net in "F DM DL CAP HS HD HR HL".split())
-    return ("nmos", items, tracks + " IT NB")
+    tracks = [f"{instance}.{net}" for net in "DM DL CAP F HS HD HR HL".split()]
+    tracks[1:1] = ["IT"]
+    tracks[3:3] = ["NB"]
+    return ("nmos", items, " ".join(tracks))
 
 
 ROWS = [
@@ -226,13 +228,13 @@ ROWS = [
      "FBA NB"),
     integrator_row("XA"),
     integrator_row("XB"),
+    ("pmos", "dummy XB.XT4 XB.XT3 XB.XT1 XB.XT2 dummy | dummy XA.XT4 XA.XT3 XA.XT1 XA.XT2 dummy | "
+             "dummy XK1 XK2 dummy | dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy",
+     "VDD IN VG INNA R0 XA.DM VK INPB FK INNB RK XB.DM FAB XA.CAP OUTA FBA XB.CAP OUTB"),
     ("pmos", "XR1 XR2 XR3 XK3 | XA.XT9 XA.XH1 XA.XH4 XA.XH7 XA.XH8 XA.XH5 XA.XL1 | "
              "XB.XT9 XB.XH1 XB.XH4 XB.XH7 XB.XH8 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS",
      "VB FR R0 FK RK VG XA.F XA.HS XA.HD XA.HR XA.HL XA.CAP "
      "XB.F XB.HS XB.HD XB.HR XB.HL XB.CAP OUTA OUTB NB NRL"),
-    ("pmos", "dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy | dummy XK1 XK2 dummy | "
-             "dummy XA.XT2 XA.XT1 XA.XT3 XA.XT4 dummy | dummy XB.XT2 XB.XT1 XB.XT3 XB.XT4 dummy",
-     "VDD VG R0 FAB FBA OUTA OUTB VK FK RK IN INNA XA.CAP XA.DM INPB INNB XB.CAP XB.DM"),
 ]
 
 # Two rows of the capacitor array, top row first: A B B A over B A A B, with a dummy
@@ -244,9 +246,9 @@ CAPACITORS = [
 
 # Vertical trunks on Metal4, left to right. The two capacitor nets step down on
 # TopMetal1, whose 1.64 um spacing needs four trunks between them.
-TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK VB FR VK FK IN INNA INPB INNB OUTA OUTB "
-          "ICONV FAB FBA NRL XA.F XA.DM XA.DL XA.HS XA.HD XA.HR XA.HL "
-          "XB.F XB.DM XB.DL XB.HS XB.HD XB.HR XB.HL").split()
+TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK IN VB INNA FR INPB VK INNB FK OUTA OUTB "
+          "ICONV FAB FBA NRL XA.DM XA.HS XA.DL XA.HD XA.F XA.HR XA.HL "
+          "XB.DM XB.HS XB.DL XB.HD XB.F XB.HR XB.HL").split()
 
 # PITCHES AND LAYERS
 GRID = 0.005
@@ -566,7 +568,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
                 left, right = min(left, box.left), max(right, box.right)
             drawing.box("poly", left, box.top - 0.05, right, y_via + 0.25)
             drawing.square("cont", terminal.x, y_via, 0.08)
-        drawing.square("metal1", terminal.x, y_via, half, 0.2)
+        drawing.square("metal1", terminal.x, y_via, half, 0.25 if half < 0.15 else 0.2)
         y_track = track_y[terminal.net]
         drawing.square("via1", terminal.x, y_via, 0.095)
         drawing.box("metal2", terminal.x - half, y_via - 0.2, terminal.x + half, y_track + 0.15)
