@@ -245,7 +245,8 @@ CAPACITORS = [
 ]
 
 # Vertical trunks on Metal4, left to right. The two capacitor nets step down on
-# TopMetal1, whose 1.64 um spacing needs four trunks between them.
+# TopMetal1, whose 1.64 um spacing needs four trunks between them. Bias trunks separate
+# the k-pair inputs, because their coupling raises the extracted Q.
 TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK IN VB INNA FR INPB VK INNB FK OUTA OUTB "
           "ICONV FAB FBA NRL XA.DM XA.HS XA.DL XA.HD XA.F XA.HR XA.HL "
           "XB.DM XB.HS XB.DL XB.HD XB.F XB.HR XB.HL").split()
@@ -553,7 +554,8 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
         routed.append(terminal)
 
     # Short gates put the stubs of one device closer than a 0.3 um pad allows, so those
-    # stubs narrow to 0.21 um, the least that still encloses a via by 0.01 um.
+    # stubs narrow to 0.21 um, the least that still encloses a via by 0.01 um. Their
+    # Metal1 pads grow taller to keep the minimum area.
     xs = sorted(terminal.x for terminal in routed)
     stubs = {}
     for terminal in routed:
