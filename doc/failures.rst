@@ -230,11 +230,43 @@ Core bench did not find its operating point
 -------------------------------------------
 The first core bench drew the conveyor's dc from IN with a behavioural current
 source. Gmin stepping, source stepping and the transient op all failed, with every
-node voltage NaN. A linear current-controlled source converged at 0.3 I_T but not at
-0.35 I_T, so the bench was at the mercy of the start values. An ideal sink can pull IN
-far below VSS during the iterations, which the conveyor's NMOS output cannot. The
-bench now sinks the dc through a copy of that device (0.5u/20u, mirrored from
-0.3 I_T), and the operating point converges at every corner. The copy also carries
-about 16 % more than its nominal current at the drain voltage of node A, as the
-conveyor's output does in the channel, and the B-to-A carrier then reads -1.25 UT
-against -1.26 UT in the channel. With the ideal 0.3 I_T it read -1.46 UT.
+node voltage NaN. An ideal sink can pull IN far below VSS during the iterations, which
+the conveyor's NMOS output cannot, so the bench sinks the dc through a copy of that
+output instead.
+
+With the conveyor's cascoded output the copy is a 1u/20u cascode gated by X over a
+stack of six 1u/0.13u devices gated by F. X is rebuilt as V_BP plus the V_SG of M1 at
+I_b, and F as a diode-connected stack at the unit current (0.3 I_T). At tt this gives
+carriers of -1.52 and -1.40 UT against -1.52 and -1.39 UT in the channel. At slow_cold
+and fast_hot the operating point fails on the schematic and on the extraction alike
+("Transient op failed, timestep too small", trouble with node itsense, after gmin and
+source stepping fail). At fast_hot the old 0.5u/20u sink converges, and so does the
+new copy with X held by an ideal source. With X at 0.45 V or less, B's carrier falls
+out of the live window (-1.51 UT), so that corner is marginal in any case. At slow_cold even the
+old sink fails, and the channel's own op bench settles at a dead point there (carriers
+near -8.7 UT, k shift 0.30 UT), so the circuit is suspected first. Both corners stay
+open.
+
+Short gates leave no room for contacts
+--------------------------------------
+The discharge stacks (1u/0.13u) and XH8 (0.5u/0.5u) put the stubs of one device
+0.44 um to 0.51 um apart, too close for 0.3 um pads and Metal2. Such stubs narrow to
+0.21 um, the least that encloses a via, and their Metal1 pads grow to 0.5 um in height
+to keep the 0.09 um2 minimum area. The gates of a stack share one poly bar, contacted
+over the middle gate of the run. A bar contacted at its centre once landed on a
+contact column of XR2, which shorted VB to R0, so only gates shorter than 0.5 um are
+joined and the contact always sits on a gate.
+
+Each stack is drawn as kit PCells in a row sharing contact columns, so every device
+keeps its own source and drain. Magic with netgen and the kit's LVS both extract the
+sixteen devices of each integrator one by one, and the match is device by device.
+
+Extracted Q above its bound at tt
+---------------------------------
+The first cut of the new core gave Q = 2.33 extracted at tt against 2.25 on the
+schematic. Without the wiring capacitance the extraction gives 2.23, so the wiring
+raises Q. The most sensitive net is B's mirror node DM (its 42 fF of wiring alone gave
++0.046), then the k-pair inputs and A's DM. We moved B's k pairs to the front of the
+matched row and the discharge strips to the front of the integrator rows, placed the
+matched row directly above the integrators, and put bias nets between the input and
+mirror tracks and trunks. Q is now 2.29 at tt, within the 2.3 bound by only 0.01.
