@@ -17,28 +17,19 @@ Cit vdd it 0.2p
 
 * CONVEYOR OUTPUT
 * The conveyor sinks I_in/5, 2.4 units of I_T/8, from node A through a cascode gated by X
-* over a stack of six 1u/0.13u devices gated by F. X is rebuilt as V_BP plus the V_SG of
-* M1 at I_b, and F as a diode-connected stack at the unit current, so the copy holds its
-* drain voltage like the conveyor's output. The signal comes through 1 GOhm || 2 pF,
-* returned to the 0.83 V that node A takes in the channel at tt.
+* over one 0.3u/100u device gated by F. X is rebuilt as V_BP plus the V_SG of M1 at I_b,
+* with M1's well at VDD as in the conveyor, and F as a diode-connected 0.3u/100u device at
+* the unit current, so the copy holds its drain voltage like the conveyor's output. The
+* signal comes through 1 GOhm || 2 pF, returned to the 0.83 V that node A takes in the
+* channel at tt.
 Fbp vdd vbp Vitsense 0.375
 XNV vbp vbp 0 0 sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Fx vdd x Vitsense 0.75
-XM1 0 vbp x x sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM1 0 vbp x vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Ff vdd f Vitsense 0.3
-XF_0 f f fs1 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF_1 fs1 f fs2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF_2 fs2 f fs3 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF_3 fs3 f fs4 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF_4 fs4 f fs5 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XF_5 fs5 f 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XF f f 0 0 sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XM3C in x x3 0 sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_0 x3 f m3s1 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_1 m3s1 f m3s2 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_2 m3s2 f m3s3 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_3 m3s3 f m3s4 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_4 m3s4 f m3s5 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3_5 m3s5 f 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM3 x3 f 0 0 sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Vret ret 0 0.83
 Rin in ret 1G
 Cin in ret 2p

@@ -139,20 +139,12 @@ XT5C      nmos  1u    4u    1   DM     DM     DL     VSS
 XT5_0     nmos  1u    0.13u 1   DL     DL     T5S1   VSS
 XT5_1     nmos  1u    0.13u 1   T5S1   DL     T5S2   VSS
 XT5_2     nmos  1u    0.13u 1   T5S2   DL     T5S3   VSS
-XT5_3     nmos  1u    0.13u 1   T5S3   DL     T5S4   VSS
-XT5_4     nmos  1u    0.13u 1   T5S4   DL     T5S5   VSS
-XT5_5     nmos  1u    0.13u 1   T5S5   DL     T5S6   VSS
-XT5_6     nmos  1u    0.13u 1   T5S6   DL     T5S7   VSS
-XT5_7     nmos  1u    0.13u 1   T5S7   DL     VSS    VSS
+XT5_3     nmos  1u    0.13u 1   T5S3   DL     VSS    VSS
 XT6C      nmos  1u    4u    1   CAP    DM     DO     VSS
 XT6_0     nmos  1u    0.13u 1   DO     DL     T6S1   VSS
 XT6_1     nmos  1u    0.13u 1   T6S1   DL     T6S2   VSS
 XT6_2     nmos  1u    0.13u 1   T6S2   DL     T6S3   VSS
-XT6_3     nmos  1u    0.13u 1   T6S3   DL     T6S4   VSS
-XT6_4     nmos  1u    0.13u 1   T6S4   DL     T6S5   VSS
-XT6_5     nmos  1u    0.13u 1   T6S5   DL     T6S6   VSS
-XT6_6     nmos  1u    0.13u 1   T6S6   DL     T6S7   VSS
-XT6_7     nmos  1u    0.13u 1   T6S7   DL     VSS    VSS
+XT6_3     nmos  1u    0.13u 1   T6S3   DL     VSS    VSS
 XC1       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
@@ -187,8 +179,8 @@ PORTS = ["VDD", "VSS", "IN", "OUTA", "OUTB", "IT", "ICONV", "VG", "NB"]
 # of its channel, bottom track first.
 def discharge_pair(instance):
     """Both discharge stacks of one integrator on one strip, mirrored about a VSS column."""
-    left = ["XT5C"] + [f"XT5_{index}" for index in range(8)]
-    right = [f"XT6_{index}" for index in reversed(range(8))] + ["XT6C"]
+    left = ["XT5C"] + [f"XT5_{index}" for index in range(4)]
+    right = [f"XT6_{index}" for index in reversed(range(4))] + ["XT6C"]
     return "+".join(instance + "." + name for name in left + right)
 
 
