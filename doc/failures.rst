@@ -234,18 +234,16 @@ node voltage NaN. An ideal sink can pull IN far below VSS during the iterations,
 the conveyor's NMOS output cannot, so the bench sinks the dc through a copy of that
 output instead.
 
-With the conveyor's cascoded output the copy is a 1u/20u cascode gated by X over a
-stack of six 1u/0.13u devices gated by F. X is rebuilt as V_BP plus the V_SG of M1 at
-I_b, and F as a diode-connected stack at the unit current (0.3 I_T). At tt this gives
-carriers of -1.52 and -1.40 UT against -1.52 and -1.39 UT in the channel. At slow_cold
-and fast_hot the operating point fails on the schematic and on the extraction alike
-("Transient op failed, timestep too small", trouble with node itsense, after gmin and
-source stepping fail). At fast_hot the old 0.5u/20u sink converges, and so does the
-new copy with X held by an ideal source. With X at 0.45 V or less, B's carrier falls
-out of the live window (-1.51 UT), so that corner is marginal in any case. At slow_cold even the
-old sink fails, and the channel's own op bench settles at a dead point there (carriers
-near -8.7 UT, k shift 0.30 UT), so the circuit is suspected first. Both corners stay
-open.
+With the conveyor's cascoded output the copy is a 1u/20u cascode gated by X over one
+0.3u/100u device gated by F, as in the conveyor. X is rebuilt as V_BP plus the V_SG of
+M1 at I_b, with M1's well at VDD, and F as a diode-connected 0.3u/100u device at the unit
+current (0.3 I_T). The first copy, over a stack of six 1u/0.13u devices, found no
+operating point at slow_cold and fast_hot. With the long units and four-unit discharge
+stacks the operating point converges at all three corners. At tt and slow_cold the
+carriers are -1.52 and -1.41 UT. At fast_hot B's carrier is -1.56 UT on the schematic and
+-1.53 UT extracted, just below the live window's -1.50 UT, so the deck prints no figure
+there. This is the corner where the channel's own carrier_b row is open, and it stays
+open here too.
 
 Short gates leave no room for contacts
 --------------------------------------
@@ -259,7 +257,7 @@ joined and the contact always sits on a gate.
 
 Each stack is drawn as kit PCells in a row sharing contact columns, so every device
 keeps its own source and drain. Magic with netgen and the kit's LVS both extract the
-sixteen devices of each integrator one by one, and the match is device by device.
+eight stack devices of each integrator one by one, and the match is device by device.
 
 Extracted Q above its bound at tt
 ---------------------------------
@@ -269,4 +267,6 @@ raises Q. The most sensitive net is B's mirror node DM (its 42 fF of wiring alon
 +0.046), then the k-pair inputs and A's DM. We moved B's k pairs to the front of the
 matched row and the discharge strips to the front of the integrator rows, placed the
 matched row directly above the integrators, and put bias nets between the input and
-mirror tracks and trunks. Q is now 2.29 at tt, within the 2.3 bound by only 0.01.
+mirror tracks and trunks. Q was then 2.29 at tt, within the 2.3 bound by only 0.01.
+With four-unit discharge stacks and the new conveyor copy it is 2.28 at tt and 2.24 at
+slow_cold.
