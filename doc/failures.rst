@@ -251,3 +251,64 @@ Supply-current deck stopped at tt
 With the new circuit the idd deck stopped at 0.40 ms with "timestep too small" at node
 iin, with a 10 us maximum step. The power-up transient now runs with a 1 us maximum
 step, as the start-up deck does.
+
+Resonator layout
+================
+
+These failures were met while drawing the resonator core and signing it off on its
+own.
+
+Kit LVS read an empty schematic
+-------------------------------
+The kit's KLayout LVS, given ip/resonator.spice and ip/integrator.spice as they are,
+reported a mismatch against a schematic with no circuit at all. Its netlist reader
+takes MOS devices as M elements and MIM capacitors as C elements, while our netlists
+call the kit's models as subcircuits. A short conversion (layout/cdl.py) writes the
+same circuit in that form, keeping only w and l, and the kit's LVS then matches.
+The kit's run_lvs.py also exits 0 when the netlists differ, so the make target reads
+the verdict from its log.
+
+Core bench did not find its operating point
+-------------------------------------------
+The first core bench drew the conveyor's dc from IN with a behavioural current
+source. Gmin stepping, source stepping and the transient op all failed, with every
+node voltage NaN. An ideal sink can pull IN far below VSS during the iterations, which
+the conveyor's NMOS output cannot, so the bench sinks the dc through a copy of that
+output instead.
+
+With the conveyor's cascoded output the copy is a 1u/20u cascode gated by X over one
+0.3u/100u device gated by F, as in the conveyor. X is rebuilt as V_BP plus the V_SG of
+M1 at I_b, with M1's well at VDD, and F as a diode-connected 0.3u/100u device at the unit
+current (0.3 I_T). The first copy, over a stack of six 1u/0.13u devices, found no
+operating point at slow_cold and fast_hot. With the long units and four-unit discharge
+stacks the operating point converges at all three corners. At tt and slow_cold the
+carriers are -1.52 and -1.41 UT. At fast_hot B's carrier is -1.56 UT on the schematic and
+-1.53 UT extracted, just below the live window's -1.50 UT, so the deck prints no figure
+there. This is the corner where the channel's own carrier_b row is open, and it stays
+open here too.
+
+Short gates leave no room for contacts
+--------------------------------------
+The discharge stacks (1u/0.13u) and XH8 (0.5u/0.5u) put the stubs of one device
+0.44 um to 0.51 um apart, too close for 0.3 um pads and Metal2. Such stubs narrow to
+0.21 um, the least that encloses a via, and their Metal1 pads grow to 0.5 um in height
+to keep the 0.09 um2 minimum area. The gates of a stack share one poly bar, contacted
+over the middle gate of the run. A bar contacted at its centre once landed on a
+contact column of XR2, which shorted VB to R0, so only gates shorter than 0.5 um are
+joined and the contact always sits on a gate.
+
+Each stack is drawn as kit PCells in a row sharing contact columns, so every device
+keeps its own source and drain. Magic with netgen and the kit's LVS both extract the
+eight stack devices of each integrator one by one, and the match is device by device.
+
+Extracted Q above its bound at tt
+---------------------------------
+The first cut of the new core gave Q = 2.33 extracted at tt against 2.25 on the
+schematic. Without the wiring capacitance the extraction gives 2.23, so the wiring
+raises Q. The most sensitive net is B's mirror node DM (its 42 fF of wiring alone gave
++0.046), then the k-pair inputs and A's DM. We moved B's k pairs to the front of the
+matched row and the discharge strips to the front of the integrator rows, placed the
+matched row directly above the integrators, and put bias nets between the input and
+mirror tracks and trunks. Q was then 2.29 at tt, within the 2.3 bound by only 0.01.
+With four-unit discharge stacks and the new conveyor copy it is 2.28 at tt and 2.24 at
+slow_cold.
