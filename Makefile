@@ -28,9 +28,12 @@ PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
+# KLayout exits 0 when the script stops, so the GDS itself says whether it ran.
 layout:
 	mkdir -p build/layout
+	rm -f build/layout/resonator.gds
 	$(KLAYOUT) -rd output=build/layout/resonator.gds -r layout/resonator.py
+	test -s build/layout/resonator.gds
 
 layout-png: layout
 	$(KLAYOUT) -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png -r layout/render.py

@@ -8,16 +8,11 @@ Xcore VDD VSS NODEA OUTA OUTB IT ICONV VG NB resonator
 Xout VDD VSS OUTA IOUT VG NB IT out_mirror
 
 * WIRE LOADS
-* Estimated at 0.15 fF/um over the routes of a 200 um x 200 um channel.
+* Estimated at 0.15 fF/um over the routes between blocks. The nets of the drawn resonator
+* (IT, NODEA, ICONV, OUTA, VG, NB) carry no estimate: their wiring comes from its extraction.
 CwIIN IIN VSS 30f
 CwIBIAS IBIAS VSS 20f
 CwPREF PREF VSS 15f
-CwIT IT VSS 20f
-CwNODEA NODEA VSS 20f
-CwICONV ICONV VSS 20f
-CwOUTA OUTA VSS 25f
-CwVG VG VSS 15f
-CwNB NB VSS 25f
 CwIOUT IOUT VSS 30f
 CwT4 TRIM4 VSS 15f
 CwT3 TRIM3 VSS 15f

@@ -150,7 +150,7 @@ XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC4       cmim  32u   62.5u 1   CAP    -      VSS    -
 XT7       pmos  4u    2u    1   F      CAP    OUT    OUT
-XT8C      nmos  8u    20u   1   F      NC     FL     VSS
+XT8C      nmos  3u    20u   1   F      NC     FL     VSS
 XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
 XT9       pmos  1u    8u    1   OUT    F      VDD    VDD
 XH1       pmos  20u   2u    1   HS     VG     OUT    VDD
@@ -185,9 +185,9 @@ def discharge_pair(instance):
 
 
 def integrator_row(instance):
-    items = (f"{discharge_pair(instance)} {instance}.XT8C+{instance}.XT8 "
+    items = (f"{discharge_pair(instance)} {instance}.XT8C {instance}.XT8 "
              f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
-    tracks = [f"{instance}.{net}" for net in "DM DL CAP F HS HD HR HL".split()]
+    tracks = [f"{instance}.{net}" for net in "DM DL CAP F FL HS HD HR HL".split()]
     tracks[1:1] = ["IT"]
     tracks[3:3] = ["NB"]
     return ("nmos", items, " ".join(tracks))
