@@ -26,41 +26,41 @@ echo "preamp_dc_pa = $&preamp_dc"
 echo "iout_dc_na = $&iout_dc"
 
 * SATURATION MARGINS
-* Drain-source voltage over UT of every device that must saturate, worst first.
-let margins = vector(33)
-let margins[0] = (v(xdut.xcore.rk) - v(xdut.xcore.xa.cap))/ut    ; k pair, capacitor side A
-let margins[1] = (v(xdut.xcore.rk) - v(xdut.xcore.xb.cap))/ut    ; k pair, capacitor side B
-let margins[2] = (v(xdut.xcore.rk) - v(xdut.xcore.xa.dm))/ut    ; k pair, mirror side A
-let margins[3] = (v(xdut.xcore.rk) - v(xdut.xcore.xb.dm))/ut    ; k pair, mirror side B
+* Drain-source voltage over UT of every device that must saturate. The bottom unit of
+* every copy of I_T sits at NRL, as the reference's do, because they share the cascode gate.
+let margins = vector(32)
+let margins[0] = (v(xdut.xcore.rk) - v(xdut.xcore.xa_cap))/ut    ; k pair, capacitor side A
+let margins[1] = (v(xdut.xcore.rk) - v(xdut.xcore.xb_cap))/ut    ; k pair, capacitor side B
+let margins[2] = (v(xdut.xcore.rk) - v(xdut.xcore.xa_dm))/ut    ; k pair, mirror side A
+let margins[3] = (v(xdut.xcore.rk) - v(xdut.xcore.xb_dm))/ut    ; k pair, mirror side B
 let margins[4] = (v(xdut.outa) - v(xdut.xcore.fab))/ut    ; gyrator A to B
 let margins[5] = (v(xdut.outb) - v(xdut.xcore.fba))/ut    ; gyrator B to A
-let margins[6] = (v(xdut.outa) - v(xdut.xcore.xa.f))/ut    ; follower A
-let margins[7] = (v(xdut.outb) - v(xdut.xcore.xb.f))/ut    ; follower B
-let margins[8] = (v(xdut.xcore.xa.f) - v(xdut.xcore.xa.fl))/ut    ; follower sink A, cascode
-let margins[9] = (v(xdut.xcore.xa.fl))/ut    ; follower sink A
+let margins[6] = (v(xdut.outa) - v(xdut.xcore.xa_f))/ut    ; follower A
+let margins[7] = (v(xdut.outb) - v(xdut.xcore.xb_f))/ut    ; follower B
+let margins[8] = (v(xdut.xcore.xa_f) - v(xdut.xcore.xa_fl))/ut    ; follower sink A, cascode
+let margins[9] = (v(xdut.xcore.xa_fl))/ut    ; follower sink A
 let margins[10] = (v(xdut.outa) - v(iout))/ut    ; G_o*
 let margins[11] = (v(iout) - v(xdut.xout.dcl1))/ut    ; carrier removal, cascode
 let margins[12] = (v(xdut.xout.dcl1))/ut    ; carrier removal
 let margins[13] = (v(xdut.xcore.nrl))/ut    ; I_T reference bottoms
-let margins[14] = (v(xdut.vg) - v(xdut.xcore.ngl1))/ut    ; I_G copy, cascode
-let margins[15] = (v(xdut.xcore.ngl1))/ut    ; I_G copy
-let margins[16] = (v(xdut.xcore.inpb) - v(xdut.xcore.nb0l1))/ut    ; I_B0 copy, cascode
-let margins[17] = (v(xdut.xcore.inna) - v(xdut.xcore.nyl1))/ut    ; minus input A copy, cascode
-let margins[18] = (v(xdut.iconv) - v(xdut.xcore.ncvl1))/ut    ; conveyor bias copy, cascode
-let margins[19] = (v(xdut.xcore.fr) - v(xdut.xcore.nr2l1))/ut    ; R0 reference copy, cascode
-let margins[20] = (v(xdut.xcore.fk) - v(xdut.xcore.nk2l1))/ut    ; k reference copy, cascode
-let margins[21] = (v(xdut.xcore.innb) - v(xdut.xcore.fab))/ut    ; fold A to B, cascode
-let margins[22] = (v(xdut.xcore.fab))/ut    ; fold A to B, bottoms
-let margins[23] = (v(xdut.nodea) - v(xdut.xcore.fba))/ut    ; fold B to A, cascode
-let margins[24] = (v(xdut.xcore.fba))/ut    ; fold B to A, bottoms
-let margins[25] = (v(xdut.xcore.xa.dl))/ut    ; discharge mirror A, bottoms
-let margins[26] = (v(xdut.xcore.xb.dl))/ut    ; discharge mirror B, bottoms
-let margins[27] = (v(xdut.xcore.xa.cap) - v(xdut.xcore.xa.do))/ut    ; discharge mirror A, output cascode
-let margins[28] = (v(xdut.xcore.xb.cap) - v(xdut.xcore.xb.do))/ut    ; discharge mirror B, output cascode
-let margins[29] = (v(iin) - v(xdut.xconv.f))/ut    ; conveyor M1
-let margins[30] = (v(xdut.xconv.f))/ut    ; conveyor bias sink
-let margins[31] = (v(xdut.xconv.x2))/ut    ; conveyor class-A path
-let margins[32] = (v(xdut.nodea) - v(xdut.xconv.x3))/ut    ; conveyor output, cascode
+let margins[14] = (v(xdut.vg) - v(xdut.xcore.nrl))/ut    ; I_G copy, cascode
+let margins[15] = (v(xdut.xcore.inpb) - v(xdut.xcore.nrl))/ut    ; I_B0 copy, cascode
+let margins[16] = (v(xdut.xcore.inna) - v(xdut.xcore.nrl))/ut    ; minus input A copy, cascode
+let margins[17] = (v(xdut.iconv) - v(xdut.xcore.nrl))/ut    ; conveyor bias copy, cascode
+let margins[18] = (v(xdut.xcore.fr) - v(xdut.xcore.nrl))/ut    ; R0 reference copy, cascode
+let margins[19] = (v(xdut.xcore.fk) - v(xdut.xcore.nrl))/ut    ; k reference copy, cascode
+let margins[20] = (v(xdut.xcore.innb) - v(xdut.xcore.fab))/ut    ; fold A to B, cascode
+let margins[21] = (v(xdut.xcore.fab))/ut    ; fold A to B, bottoms
+let margins[22] = (v(xdut.nodea) - v(xdut.xcore.fba))/ut    ; fold B to A, cascode
+let margins[23] = (v(xdut.xcore.fba))/ut    ; fold B to A, bottoms
+let margins[24] = (v(xdut.xcore.xa_dl))/ut    ; discharge mirror A, bottoms
+let margins[25] = (v(xdut.xcore.xb_dl))/ut    ; discharge mirror B, bottoms
+let margins[26] = (v(xdut.xcore.xa_cap) - v(xdut.xcore.xa_do))/ut    ; discharge mirror A, output cascode
+let margins[27] = (v(xdut.xcore.xb_cap) - v(xdut.xcore.xb_do))/ut    ; discharge mirror B, output cascode
+let margins[28] = (v(iin) - v(xdut.xconv.f))/ut    ; conveyor M1
+let margins[29] = (v(xdut.xconv.f))/ut    ; conveyor bias sink
+let margins[30] = (v(xdut.xconv.x2))/ut    ; conveyor class-A path
+let margins[31] = (v(xdut.nodea) - v(xdut.xconv.x3))/ut    ; conveyor output, cascode
 let vds_min = minimum(margins)
 let worst = 0
 let index = 0

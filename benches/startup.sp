@@ -3,7 +3,7 @@ Wailog start-up bench: settling from parked capacitors, a supply ramp and a late
 .param code=16 ipk=0 fsig=1k
 .include $ROOT/benches/fixture.inc
 .param vcap=0
-.ic v(xdut.xcore.xa.cap)={vcap} v(xdut.xcore.xb.cap)={vcap}
+.ic v(xdut.xcore.xa_cap)={vcap} v(xdut.xcore.xb_cap)={vcap}
 
 .control
 set num_threads=1
@@ -20,8 +20,8 @@ if live eq 0
   echo "dead operating point, no figure"
   quit 1
 end
-let cap_a = v(xdut.xcore.xa.cap)
-let cap_b = v(xdut.xcore.xb.cap)
+let cap_a = v(xdut.xcore.xa_cap)
+let cap_b = v(xdut.xcore.xb_cap)
 let iout = i(vmeas)
 let supply_now = v(vdd)
 * IOUT's own dc is near zero, so it is held to 2 % of its carrier, 4 units of I_T/8.
@@ -74,8 +74,8 @@ foreach case 1 2 3 4 5 6 7
   end
 
   * WINDOW ERROR
-  let err_a = abs(v(xdut.xcore.xa.cap) - $cap_a_op) - 0.02*abs($cap_a_op)
-  let err_b = abs(v(xdut.xcore.xb.cap) - $cap_b_op) - 0.02*abs($cap_b_op)
+  let err_a = abs(v(xdut.xcore.xa_cap) - $cap_a_op) - 0.02*abs($cap_a_op)
+  let err_b = abs(v(xdut.xcore.xb_cap) - $cap_b_op) - 0.02*abs($cap_b_op)
   let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_carrier
   let err = err_a
   let err = (err_b gt err)*err_b + (err_b le err)*err
