@@ -1,6 +1,7 @@
 Wailog resonator core bench: quality factor of node A at code 16, resonator alone
 .include $ROOT/ip/integrator.spice
 .include $ROOT/ip/resonator.spice
+.include $ROOT/ip/conveyor.spice
 .param itail={44*20e-9/64}
 
 * SUPPLY
@@ -15,28 +16,14 @@ Vitsense itsense it 0
 Rit vdd it 1G
 Cit vdd it 0.2p
 
-* CONVEYOR OUTPUT
-* The conveyor sinks I_in/5, 2.4 units of I_T/8, from node A through a cascode gated by X
-* over one 0.3u/100u device gated by F. X is rebuilt as V_BP plus the V_SG of M1 at I_b,
-* with M1's well at VDD as in the conveyor, and F as a diode-connected 0.3u/100u device at
-* the unit current, so the copy holds its drain voltage like the conveyor's output. The
-* signal comes through 1 GOhm || 2 pF, returned to the 0.83 V that node A takes in the
-* channel at tt.
-Fbp vdd vbp Vitsense 0.375
-XNV vbp vbp 0 0 sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Fx vdd x Vitsense 0.75
-XM1 0 vbp x vdd sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Ff vdd f Vitsense 0.3
-XF f f 0 0 sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XM3C in x x3 0 sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM3 x3 f 0 0 sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Vret ret 0 0.83
-Rin in ret 1G
-Cin in ret 2p
-Isig ret in dc 0 ac 1
-
-* CONVEYOR BIAS DIODE ON ICONV
-XPB iconv iconv vdd vdd sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+* INPUT STAGE
+* The channel's own conveyor drives node A and takes its bias from ICONV, fed by the
+* preamplifier's source impedance, 1 GOhm || 2 pF returned to 0.5 V.
+Vpre vpre 0 0.5
+Rpre x vpre 1G
+Cpre x vpre 2p
+Isig vpre x dc 0 ac 1
+Xconv vdd 0 x in iconv conveyor
 
 * CORE
 Xdut vdd 0 in outa outb it iconv vg nb resonator
