@@ -30,8 +30,8 @@ Figures named here come from the runs listed in the README's results table.
      - serious
      - Carriers from I_A0 and I_B0, the signal scaled by N = 5 in the conveyor, every
        bias a copy of I_T(code); designed m = 0.6 on node A and 0.5 on the B-to-A half.
-     - thd at code 16. The swing of each carrier at codes 0 and 31 is not run yet
-       and is listed in signoff/pending.
+     - thd at code 16. The swing of each carrier at codes 0, 16 and 31 is in Review
+       runs: m is 0.62 on node A's units and 0.54 on the B-to-A half at every code.
    * - R3
      - A 10 MOhm preamplifier returned to VSS drew more dc from IIN than the
        conveyor's bias.
@@ -43,8 +43,9 @@ Figures named here come from the runs listed in the README's results table.
      - serious
      - k = 8 lifts the I_G nodes, capacitor-side mirrors are small, Q set by the
        unit count 2:1.
-     - q_trimmed at every corner. The per-node pole listing is not built yet and is
-       listed in signoff/pending.
+     - q_trimmed at every corner. The poles of the loop nodes are listed in Review
+       runs. Their sum of f0/fp is 0.044 at slow_cold against 0.02, so the budget is
+       missed.
    * - R5
      - A capacitor parked near a rail recovers only after seconds, and the dead state
        is a dc solution that .op can find.
@@ -91,7 +92,8 @@ Figures named here come from the runs listed in the README's results table.
        the code.
      - moderate
      - G_o* and the carrier removal both follow I_T.
-     - IOUT's dc at codes 0 and 31 is not run yet and is listed in signoff/pending.
+     - IOUT's dc and the peak gain at codes 0, 16 and 31 in Review runs. The dc stays
+       under 0.5 % of the input bias.
    * - R12
      - The trim searches dominate CPU, and a fault on a mismatch row would add
        30 CPU-minutes.
@@ -107,6 +109,268 @@ Figures named here come from the runs listed in the README's results table.
        signoff/wailog.toml gets the resonator's layout key so every row simulates
        the extraction of the same run.
      - Listed in signoff/pending as the drawn core.
+
+Review runs
+-----------
+
+The runs for R2, R4 and R11 were made once on commit c8c79e5, on the schematic with
+its estimated wire loads and no extraction. Each deck carries the kit's corner
+libraries and the simulator options of the sign-off configuration, instantiates the
+channel through the benches' fixture and checks the live operating point before it
+measures. Both carriers sat within 0.06 UT of ln(2/9) and ln(4/15) in every run.
+
+Carrier swings and IOUT
+~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs are at tt. As in the thd bench, a .ac sweep finds f_c from the
+-3 dB edges of IOUT, and the test peak is a quarter of the conveyor's class-A bias
+read from the run's own operating point. The transient runs at f_c with 10 settling
+and 10 analysed periods and a maximum step of a four-hundredth of a period. Each
+swing is half the peak-to-peak drain current of one unit over its mean in the analysed
+periods (the modulation m). IOUT's dc is the current in Vmeas at the operating point,
+and the peak gain is the largest magnitude of i(Vmeas) in the .ac sweep for a unit
+input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Code 0
+     - Code 16
+     - Code 31
+   * - f_c (Hz)
+     - 637.6
+     - 998.3
+     - 1335.5
+   * - Conveyor class-A bias (nA)
+     - 13.57
+     - 21.17
+     - 28.29
+   * - Test peak (nA)
+     - 3.39
+     - 5.29
+     - 7.07
+   * - Gyrator A to B, XGAB1: m (mean)
+     - 0.623 (1.15 nA)
+     - 0.624 (1.80 nA)
+     - 0.623 (2.42 nA)
+   * - Gyrator B to A, XGBA1: m (mean)
+     - 0.539 (1.33 nA)
+     - 0.538 (2.09 nA)
+     - 0.537 (2.79 nA)
+   * - Damping, XGQ1: m (mean)
+     - 0.623 (1.15 nA)
+     - 0.624 (1.80 nA)
+     - 0.623 (2.42 nA)
+   * - G_o*, XGO1: m (mean)
+     - 0.623 (1.15 nA)
+     - 0.624 (1.80 nA)
+     - 0.623 (2.41 nA)
+   * - k-pair diode XA.XT1 (IN): m (mean)
+     - 0.248 (5.75 nA)
+     - 0.249 (9.00 nA)
+     - 0.248 (12.05 nA)
+   * - k-pair diode XA.XT3 (INNA): m (mean)
+     - 0.004 (5.70 nA)
+     - 0.004 (8.94 nA)
+     - 0.004 (11.98 nA)
+   * - k-pair diode XB.XT1 (INPB): m (mean)
+     - 0.007 (2.28 nA)
+     - 0.007 (3.58 nA)
+     - 0.007 (4.79 nA)
+   * - k-pair diode XB.XT3 (INNB): m (mean)
+     - 0.610 (2.26 nA)
+     - 0.609 (3.55 nA)
+     - 0.608 (4.76 nA)
+   * - IOUT dc (pA)
+     - 55.3
+     - 72.6
+     - 87.9
+   * - IOUT dc over the class-A bias
+     - 0.41 %
+     - 0.34 %
+     - 0.31 %
+   * - Peak gain of IOUT over IIN
+     - 0.840
+     - 0.844
+     - 0.845
+
+The modulation does not move with the code by more than 0.002 on any unit, and the
+peak gain by less than 1 %, so R2 and R11 are answered. Node A's units run at
+m = 0.62 against the 0.6 designed, and the B-to-A half at 0.54 against 0.5. Both
+are above the plan's m = 0.5, as designed, and well inside the class-A bound. XA.XT3
+and XB.XT1 carry fixed copies of I_T, so they barely swing. IOUT's dc stays far
+under its limit of 10 % of I_in at every code.
+
+Poles of the gyrator loop
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop runs from OUTA through the A-to-B gyrator (FAB), the input diodes and the
+discharge mirror of integrator B to its capacitor, through B's follower to OUTB, and
+back through the B-to-A gyrator (FBA) and integrator A. The plus input of each
+integrator charges the capacitor directly, while the minus input passes DM, DL and the
+output cascode source DO first. Both diode nodes of an integrator carry OUT's signal,
+so all four are listed. The runs are at code 16. Because every node conductance and
+f0 follow I_T, f0/fp changes little with the code.
+
+Each conductance is the small-signal conductance of the device that loads the node,
+from the operating point (gm, gmb, gds):
+
+* FAB, FBA and DO: gm + gmb + gds of the cascodes whose sources sit on the node.
+* IN, INNA, INPB and INNB: gm + gds of the diode-connected k-pair device, its source
+  at OUT.
+* DL: the four series XT5 units solved as one diode from their own gm, gmb and gds.
+* DM: XT5C as a diode in series with that stack.
+* F and OUT: the follower loop gives a characteristic polynomial whose sum of
+  reciprocal poles splits into one term per node. F sees gm7 gm9 / G_OUT, where G_OUT
+  is the source conductance of every unit with its gate at VG on OUT plus T7, and OUT
+  sees gm7 gm9 / g_F, where g_F is what is left at F (gds of T7 and the output of the
+  sink cascode).
+
+Each capacitance is the self-capacitance of the node with every other node held:
+the PSP intrinsic charge derivatives (cgg, cdd, css, cbb and their cross terms, summed
+over the terminals that sit on the node), the gate overlaps (cgsol, cgdol) and the
+junctions (cjs, cjd) of every device on it, plus the wire loads of the top level. The
+model has no well capacitance, so that of T7, whose well is tied to OUT, is missing. Then fp = g/(2 pi C). The capacitor nodes
+are the integrators themselves (12 pF of MIM) and are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 12 12 12 12
+
+   * - Node
+     - g at slow_cold
+     - C at slow_cold
+     - fp at slow_cold
+     - f0/fp at slow_cold
+     - fp at tt
+     - f0/fp at tt
+   * - OUTA
+     - 778 uS
+     - 234 fF
+     - 528 MHz
+     - < 0.0001
+     - 462 MHz
+     - < 0.0001
+   * - FAB
+     - 127 nS
+     - 50.3 fF
+     - 401 kHz
+     - 0.0022
+     - 428 kHz
+     - 0.0023
+   * - INNB
+     - 115 nS
+     - 194.5 fF
+     - 94.2 kHz
+     - 0.0096
+     - 91.1 kHz
+     - 0.0110
+   * - INPB
+     - 115 nS
+     - 194.6 fF
+     - 94.3 kHz
+     - 0.0096
+     - 91.7 kHz
+     - 0.0109
+   * - DM of B
+     - 25.4 nS
+     - 28.5 fF
+     - 142 kHz
+     - 0.0063
+     - 140 kHz
+     - 0.0071
+   * - DL of B
+     - 51.4 nS
+     - 11.4 fF
+     - 718 kHz
+     - 0.0013
+     - 658 kHz
+     - 0.0015
+   * - DO of B
+     - 63.4 nS
+     - 2.2 fF
+     - 4.53 MHz
+     - 0.0002
+     - 4.69 MHz
+     - 0.0002
+   * - F of B
+     - 694 nS
+     - 59.6 fF
+     - 1.85 MHz
+     - 0.0005
+     - 1.60 MHz
+     - 0.0006
+   * - OUTB
+     - 627 uS
+     - 119 fF
+     - 838 MHz
+     - < 0.0001
+     - 679 MHz
+     - < 0.0001
+   * - FBA
+     - 169 nS
+     - 73.7 fF
+     - 365 kHz
+     - 0.0025
+     - 395 kHz
+     - 0.0025
+   * - IN
+     - 288 nS
+     - 216.8 fF
+     - 211 kHz
+     - 0.0043
+     - 208 kHz
+     - 0.0048
+   * - INNA
+     - 288 nS
+     - 197.8 fF
+     - 232 kHz
+     - 0.0039
+     - 227 kHz
+     - 0.0044
+   * - DM of A
+     - 74.2 nS
+     - 29.5 fF
+     - 400 kHz
+     - 0.0023
+     - 391 kHz
+     - 0.0026
+   * - DL of A
+     - 151 nS
+     - 11.9 fF
+     - 2.02 MHz
+     - 0.0004
+     - 1.82 MHz
+     - 0.0005
+   * - DO of A
+     - 183 nS
+     - 2.7 fF
+     - 10.7 MHz
+     - 0.0001
+     - 11.2 MHz
+     - 0.0001
+   * - F of A
+     - 684 nS
+     - 62.8 fF
+     - 1.73 MHz
+     - 0.0005
+     - 1.47 MHz
+     - 0.0007
+   * - Sum (f0)
+     -
+     -
+     -
+     - 0.0436 (900.8 Hz)
+     -
+     - 0.0493 (998.3 Hz)
+
+The budget of 0.02 at slow_cold is missed by a factor of 2.2, and tt misses it by
+2.5. The four k-pair diode nodes give 0.027 of the 0.044 at slow_cold, because each
+carries two 20 um x 2 um gates (about 195 fF) at a diode gm of 115 nS in B and 288 nS
+in A. B's discharge mirror node DM adds 0.006. The same .ac sweeps give Q = 2.09 at
+slow_cold and 2.10 at tt at code 16.
 
 Review of the first transistor cut
 ----------------------------------
