@@ -221,9 +221,11 @@ folds 4 to 5 % high and the discharge mirrors 19 % high at fast_hot, so the carr
 left their windows. We fixed each kind differently:
 
 - The I_T reference now lifts its bottom units by the V_SG of a PMOS level shifter
-  (XPS), so every copy has at least 6.4 UT on its bottom device. The diode XNS that
-  takes the shifter's current is itself unsaturated at fast_hot, and the copies run
-  0.7 % high there, against 0.4 % at tt.
+  (XPS), so every copy has at least 6.4 UT on its bottom device. A copy then matches a
+  reference unit within 0.7 % at fast_hot and 0.4 % at tt. The diode XNS that takes the
+  shifter's current is itself unsaturated at fast_hot and carries about 0.7 of a unit
+  there, so against I_T/8 the copies run about 3.5 % high at ff and 70 C and about 1 % at
+  ff and 27 C. That error reaches the drift at ff.
 - The gyrator folds became folded cascodes. Their bottom units are copies of I_T and
   their cascodes pass the gyrator current exactly, so no mirror ratio is involved.
 - The discharge mirrors must stay fast, so no level shifter can sit in their loop. A
