@@ -444,3 +444,76 @@ the README's results table.
      - No attempt in this cut. The row stays open with its best figure and its noise
        shares at every corner.
      - dr at every corner.
+
+Review of the changed plan
+--------------------------
+
+The changes of this cut (the PMOS-shifted I_T reference, the folded-cascode gyrator
+folds, the halo-stack discharge mirrors, the conveyor's new level and the clamp with
+hysteresis) alter the architecture. A reviewer who had only the specification and a
+short description of the changed plan tried to break it, working by hand, from
+single-device operating points of the kit's models and from a 40-seed mismatch check of
+two devices. Note that this review ran after the changes were built, not before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - XNS, the diode that takes the level shifter's current, is unsaturated at ff and
+       70 C and carries about 0.75 of a unit, so every copy of I_T runs about 3.5 % high
+       against I_T/8 there and about 1 % at ff and 27 C. The centre frequency then moves
+       2.5 to 3.4 % from 27 C to 70 C at ff.
+     - moderate
+     - Not fixed in this cut. The drift row is met at every corner, and its figure at
+       fast_hot is in the README's results table. A saturated XNS (a weaker NB-gated
+       unit) or a smaller shifter current would remove the term.
+     - drift at fast_hot.
+   * - V2
+     - The high clamp compares one G* unit against a release reference of about one or
+       two units once tripped, so a tripped clamp could hold OUT near the operating point,
+       most likely at 0 C. A second dc solution would also explain the fragile operating
+       point.
+     - serious
+     - Not fixed in this cut. Every operating point of the benches is checked against
+       the live carrier windows, and the start-up bench judges the settled state of all
+       seven cases. A release level clearly above the operating point (two units or
+       more after the mirror's gain) is the proposed fix.
+     - startup at every corner; the live checks of every deck.
+   * - V3
+     - The halo stacks of the discharge mirrors are small devices. In a six-seed mismatch
+       run at tt the mirror ratio spread from 0.84 to 1.18, and the B-to-A carrier left
+       its window in five of the six seeds, because node A's dc balance multiplies that
+       error by about 1.5. The systematic error of 2 % hides a random one of about 20 %.
+     - serious
+     - Open. A triple-stacked 1u/4u mirror spreads about 8 % but misses the carrier
+       window at fast_hot by 0.02 UT. A mirror with long bottoms held at 4 UT by a
+       level-shifted input is the proposed fix. Listed in signoff/pending.
+     - The mismatch rows of the trim bench, which do not check the carriers. The
+       six-seed run is recorded in the failure notes.
+   * - V4
+     - At ff and 70 C the NMOS devices of the clamp that are meant to be off sit at a few
+       millivolts of V_GS and conduct about half a unit, which moves the trip point.
+     - moderate
+     - Not fixed in this cut. The leakage into the capacitor nodes stays a few pA, under
+       the 1 % budget, because the switch XH5 is a PMOS held off by 0.4 V.
+     - startup at fast_hot.
+   * - V5
+     - The operating point converges only for some device choices, so a mismatch sample
+       or a crossing may not converge, and a check that cannot run fails.
+     - minor
+     - The device choices that broke it were removed, and the set converges at ten
+       corners and crossings on codes 0, 16 and 31. A ramp-then-nodeset start was not
+       built.
+     - Every row; the crossing runs.
+
+The reviewer found sound: the NRL level (5.8 UT at ff and 70 C, 20 to 22 UT at ss and
+0 C), the reference's headroom under the trim DAC, the I_T reference loop (dc loop gain
+6.8, phase margin 61 to 105 degrees), the folded cascodes (no loop, fold pole near
+200 kHz, headroom to the class-A limit, consistent signs at every input), the systematic
+side of the halo stack and Q as a unit ratio.

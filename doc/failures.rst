@@ -314,3 +314,14 @@ matched row directly above the integrators, and put bias nets between the input 
 mirror tracks and trunks. Q was then 2.29 at tt, within the 2.3 bound by only 0.01.
 With four-unit discharge stacks and the new conveyor copy it is 2.28 at tt and 2.24 at
 slow_cold.
+
+Discharge mirrors spread under mismatch
+---------------------------------------
+The four-unit halo stacks of the discharge mirrors have about 0.5 um2 of gate each, and
+their mismatch is far larger than that of the 1u/4u units they replaced. In a six-seed
+mismatch run of the operating point at tt (seeds 1 to 6, kit mismatch libraries) the
+ratio of mirror A ran 0.84 to 1.18 and that of B 1.00 to 1.39, and the B-to-A carrier
+left its window in five of the six seeds. A triple-stacked 1u/4u mirror spread 0.91 to
+1.17 on the same seeds, with one seed out of the window, but ran 11 % high on B at
+fast_hot and put that carrier 0.02 UT outside its window. We kept the halo stacks in
+this cut, so every corner has a live operating point, and the random error stays open.
