@@ -45,7 +45,8 @@ class Loop:
 
 
 # The reference loop runs NRL -> XPS -> NB -> bottom units -> NRL, so it is broken at the
-# gates of the seven bottom units alone; the copies on NB are outside it.
+# gates of the seven bottom units alone; the copies on NB are outside it. A device whose
+# channel touches the node (a diode such as XPS) keeps its gate.
 SCHEMATIC_LOOPS = (
     Loop("conveyor", "conveyor", "F", 6, "xdut.xconv"),
     Loop("fvfa", "integrator", "F", 1, "xdut.xcore.xa"),
@@ -162,6 +163,8 @@ def break_loop(text: str, loop: Loop, source: str) -> str:
         if len(fields) < 6 or fields[0][0].lower() not in "xm" or not MOS_MODEL.fullmatch(fields[5]):
             continue
         if fields[2].lower() != loop.node.lower():
+            continue
+        if loop.node.lower() in (fields[1].lower(), fields[3].lower()):
             continue
         if loop.partner and loop.partner.lower() not in (fields[1].lower(), fields[3].lower()):
             continue

@@ -25,6 +25,7 @@ X162 OUTA xa_f VDD VDD sg13_lv_pmos w=1u l=8u
 X24 VSS NB nrl VSS sg13_lv_nmos w=1u l=20u
 X31 nrl NB VSS VSS sg13_lv_nmos w=1u l=20u
 X40 ngl1 NB VSS VSS sg13_lv_nmos w=1u l=20u
+X41 nrl NB NB nrl sg13_lv_pmos w=1u l=4u
 .ends
 """
 
@@ -59,3 +60,4 @@ def test_reference_loop_moves_only_the_gates_beside_nrl():
     assert "X24 VSS NB_GATE nrl VSS" in edited
     assert "X31 nrl NB_GATE VSS VSS" in edited
     assert "X40 ngl1 NB VSS VSS" in edited
+    assert "X41 nrl NB NB nrl" in edited
