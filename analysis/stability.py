@@ -38,10 +38,15 @@ class Loop:
     loads: int  # gates moved to the gate side of the probe
     path: str  # instance of the block under Xdut
     partner: str = ""  # when set, only gates of devices whose drain or source is on this net
+    port: str = ""  # the node's name from the top when it is a port of the block
 
     @property
     def gate_node(self) -> str:
         return f"{self.node}_GATE"
+
+    @property
+    def probe_node(self) -> str:
+        return (self.port or f"{self.path}.{self.node}").lower()
 
 
 # The reference loop runs NRL -> XPS -> NB -> bottom units -> NRL, so it is broken at the
@@ -53,7 +58,7 @@ SCHEMATIC_LOOPS = (
     Loop("fvfb", "integrator", "F", 1, "xdut.xcore.xb"),
     Loop("r0", "resonator", "FR", 1, "xdut.xcore"),
     Loop("rk", "resonator", "FK", 1, "xdut.xcore"),
-    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "NRL"),
+    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "NRL", "xdut.nb"),
 )
 
 # The extracted core is one flat subcircuit, and an integrator's net F is xa_f there.
@@ -63,7 +68,7 @@ EXTRACTED_LOOPS = (
     Loop("fvfb", "resonator", "xb_f", 1, "xdut.xcore"),
     Loop("r0", "resonator", "fr", 1, "xdut.xcore"),
     Loop("rk", "resonator", "fk", 1, "xdut.xcore"),
-    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "nrl"),
+    Loop("reference", "resonator", "NB", 7, "xdut.xcore", "nrl", "xdut.nb"),
 )
 
 
@@ -272,11 +277,11 @@ def carrier_vectors(channels) -> list[str]:
 
 
 def loop_nodes(loops) -> list[str]:
-    return [f"v({loop.path}.{loop.node})".lower() for loop in loops]
+    return [f"v({loop.probe_node})" for loop in loops]
 
 
 def loop_commands(loop: Loop, loops, conditions, channels, trough_current: float) -> list[str]:
-    node = f"{loop.path}.{loop.node}".lower()
+    node = loop.probe_node
     gate = f"{loop.path}.{loop.gate_node}".lower()
     probe = f"v.{loop.path}.vloop"
     injector = f"i.{loop.path}.iloop"
@@ -413,7 +418,7 @@ def run(setup: Setup) -> dict:
 
 def measure(setup: Setup, loop: Loop, loops, condition: str, channels, references: dict):
     prefix = setup.run_dir / f"{loop.name}_{condition}"
-    node = f"v({loop.path}.{loop.node})".lower()
+    node = f"v({loop.probe_node})"
     gate = f"v({loop.path}.{loop.gate_node})".lower()
     probe = f"i(v.{loop.path}.vloop)".lower()
 
