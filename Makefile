@@ -1,7 +1,7 @@
 CONFIG := signoff/wailog.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff bench clean
+.PHONY: setup main test signoff bench crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
@@ -20,6 +20,10 @@ BENCH ?= main
 CORNER ?= tt
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# each block's shortest bench at the crossings of the corners, kept out of CI
+crossings: setup
+	$(PYTHON) -m crossings.run
 
 clean:
 	rm -rf build spec
