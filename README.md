@@ -91,6 +91,7 @@ that check the live operating point print no figure there.
 ```
 make main    # installs the Python packages and runs the main bench at tt
 make test    # installs the Python packages and runs the tests
+make crossings  # each block's shortest bench at the crossings of the corners, outside CI
 ```
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner while designing.
@@ -108,3 +109,4 @@ specification. Its last line is the verdict, and only SIGNOFF PASS is signed off
 
 - doc/design_review.rst: the failing cases of the plan's review and what covers them.
 - doc/failures.rst: the design failures met, with cause and fix.
+- doc/crossings.rst: the op, trim DAC and THD benches at the crossings of the corners.
