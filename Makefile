@@ -6,19 +6,20 @@ PYTHON ?= python3
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
 
-main: setup
+# every row simulates the drawn resonator, so the GDS comes first
+main: setup layout
 	signoff sim $(CONFIG) main --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # one bench at one corner while designing: make bench BENCH=thd CORNER=slow_cold
 BENCH ?= main
 CORNER ?= tt
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the corners, kept out of CI

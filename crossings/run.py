@@ -118,6 +118,18 @@ def set_code(text, code):
     return changed
 
 
+# A [[cell]] entry may give its own schematic, a file or a list of files.
+def schematic_files(config):
+    library = config["library"]
+    own = {cell["name"]: cell.get("schematic") for cell in config.get("cell", []) if "schematic" in cell}
+    files = []
+    for cell in library["cells"]:
+        entry = own.get(cell, library["schematic"])
+        names = entry if isinstance(entry, list) else [entry]
+        files += [ROOT / name.format(cell=cell) for name in names]
+    return files
+
+
 def compose_deck(deck_text, header_text, cells_path, root, code=None):
     if code is not None:
         deck_text = set_code(deck_text, code)
@@ -169,9 +181,7 @@ def run_one(config, crossing, bench_name, build):
     try:
         settings = corner_settings(config, crossing)
         models = pdk_root() / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-        cells = config["library"]["cells"]
-        pattern = config["library"]["schematic"]
-        netlist = "".join((ROOT / pattern.format(cell=cell)).read_text() + "\n" for cell in cells)
+        netlist = "".join(path.read_text() + "\n" for path in schematic_files(config))
         (folder / "cells.spice").write_text(netlist)
         deck = compose_deck(
             (ROOT / bench["deck"]).read_text(),

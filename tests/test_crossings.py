@@ -84,3 +84,12 @@ def test_every_crossing_names_real_benches():
         assert crossing.corner in corners
         assert set(crossing.benches) <= benches
     assert run.expected_figures(config, "trim_dac") == ["monotonic", "ratio_31_0"]
+
+
+def test_a_cell_with_its_own_schematic_list():
+    config = {
+        "library": {"cells": ["bias", "resonator"], "schematic": "ip/{cell}.spice"},
+        "cell": [{"name": "resonator", "schematic": ["ip/resonator.spice", "ip/integrator.spice"]}],
+    }
+    names = [path.name for path in run.schematic_files(config)]
+    assert names == ["bias.spice", "resonator.spice", "integrator.spice"]
