@@ -16,6 +16,7 @@ GROUPS = (
     ("conveyor", r"xdut\.xconv\."),
     ("bias_and_dac", r"xdut\.x(bias|dac)\."),
     ("load", r"^xload\."),
+    ("core_extracted", r"^xdut\.xcore\.x\d+$"),  # the extraction renumbers the core's devices
 )
 
 # One line a device; the lines with a suffix (_idid, _flicker, ...) are its parts.

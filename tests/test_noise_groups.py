@@ -39,3 +39,10 @@ def test_garbled_value(tmp_path):
     path.write_text("onoise_total_n.xdut.xcore.xa.xt7.nsg13_lv_pmos = nan\n")
     with pytest.raises(noise_groups.NoiseReportError, match="bad contribution"):
         noise_groups.read_contributions(str(path))
+
+
+def test_extracted_core_devices_form_one_group():
+    shares = noise_groups.group_shares({"xdut.xcore.x12": 3.0, "xdut.xcore.xa.xt1": 1.0})
+    assert shares["core_extracted"] == pytest.approx(75.0)
+    assert shares["compressors"] == pytest.approx(25.0)
+    assert shares["other"] == 0.0
