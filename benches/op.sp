@@ -28,7 +28,7 @@ echo "iout_dc_na = $&iout_dc"
 * SATURATION MARGINS
 * Drain-source voltage over UT of every device that must saturate. The bottom unit of
 * every copy of I_T sits at NRL, as the reference's do, because they share the cascode gate.
-let margins = vector(32)
+let margins = vector(34)
 let margins[0] = (v(xdut.xcore.rk) - v(xdut.xcore.xa_cap))/ut    ; k pair, capacitor side A
 let margins[1] = (v(xdut.xcore.rk) - v(xdut.xcore.xb_cap))/ut    ; k pair, capacitor side B
 let margins[2] = (v(xdut.xcore.rk) - v(xdut.xcore.xa_dm))/ut    ; k pair, mirror side A
@@ -61,6 +61,8 @@ let margins[28] = (v(iin) - v(xdut.xconv.f))/ut    ; conveyor M1
 let margins[29] = (v(xdut.xconv.f))/ut    ; conveyor bias sink
 let margins[30] = (v(xdut.xconv.x2))/ut    ; conveyor class-A path
 let margins[31] = (v(xdut.nodea) - v(xdut.xconv.x3))/ut    ; conveyor output, cascode
+let margins[32] = (v(xdut.xcore.rk) - v(xdut.xcore.fk))/ut    ; k reference XK2
+let margins[33] = (v(xdut.xcore.r0) - v(xdut.xcore.fr))/ut    ; R0 reference XR2
 let vds_min = minimum(margins)
 let worst = 0
 let index = 0

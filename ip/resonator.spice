@@ -1,10 +1,12 @@
 .subckt resonator VDD VSS IN OUTA OUTB IT ICONV VG NB
 
 * I_T REFERENCE
-* Seven cascoded units and the shift diode XNS carry I_T, so a copy is I_T/8. The
-* bottom units sit at V(NB) plus the V_SG of XPS, at least 6 UT at every corner,
-* because the NMOS V_GS alone falls to 1.5 UT at ff and 70 C. The copies share the
-* cascode gate IT and so hold their bottom units at the same drain voltage.
+* Seven cascoded units and the shift branch XPS-XNS carry I_T. The bottom units sit at
+* V(NB) plus the V_SG of XPS, at least 6 UT at every corner, because the NMOS V_GS alone
+* falls to 1.5 UT at ff and 70 C. The copies share the cascode gate IT and so hold their
+* bottom units at the same drain voltage. XNS sits at V_DS = V(NB), unsaturated at ff and
+* 70 C, so its share of I_T moves with temperature there. A quarter-unit XNS keeps that
+* move to about 1.4 % of every copy from 27 C to 70 C, and a copy is about I_T/7.4.
 XNRC1 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; cascode diodes, sources joined at NRL
 XNRC2 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNRC3 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -19,8 +21,11 @@ XNR4 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR5 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR6 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR7 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPS NB NB NRL NRL sg13_lv_pmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shift, 151 mV at ff 70 C, 322 mV at ss 0 C
-XNS NB NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; eighth unit, unsaturated at fast_hot, so copies run 2 % high there
+XPS NB NB NRL NRL sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shift, 6.9 UT at ff 70 C
+XNS1 NB NB NS1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; four units in series, a quarter unit
+XNS2 NS1 NB NS2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNS3 NS2 NB NS3 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNS4 NS3 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * COPIES OF I_T
 XNGC1 VG IT NGL1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; I_G, 9 units
@@ -117,7 +122,7 @@ XNK18 NK1L8 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XK2 FK VK RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XNK2C1 FK IT NK2L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK21 NK2L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK3 RK FK VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps XK2 saturated at 70 C
+XK3 RK FK VDD VDD sg13_lv_pmos w=1u l=24u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps XK2 saturated at ff and 70 C
 
 * G* BIAS
 * Two units at R0 carry I_G, so one unit reading a node at R0 would carry I_G/2.

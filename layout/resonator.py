@@ -18,8 +18,11 @@ XNRC6     nmos  1u    20u   1   IT     IT     NRL    VSS
 XNR6      nmos  1u    20u   1   NRL    NB     VSS    VSS
 XNRC7     nmos  1u    20u   1   IT     IT     NRL    VSS
 XNR7      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XPS       pmos  1u    4u    1   NB     NB     NRL    NRL
-XNS       nmos  1u    20u   1   NB     NB     VSS    VSS
+XPS       pmos  1u    16u   1   NB     NB     NRL    NRL
+XNS1      nmos  1u    20u   1   NB     NB     NS1    VSS
+XNS2      nmos  1u    20u   1   NS1    NB     NS2    VSS
+XNS3      nmos  1u    20u   1   NS2    NB     NS3    VSS
+XNS4      nmos  1u    20u   1   NS3    NB     VSS    VSS
 XNGC1     nmos  1u    20u   1   VG     IT     NGL1   VSS
 XNG1      nmos  1u    20u   1   NGL1   NB     VSS    VSS
 XNGC2     nmos  1u    20u   1   VG     IT     NGL2   VSS
@@ -105,7 +108,7 @@ XNK18     nmos  1u    20u   1   NK1L8  NB     VSS    VSS
 XK2       pmos  20u   2u    1   FK     VK     RK     VDD
 XNK2C1    nmos  1u    20u   1   FK     IT     NK2L1  VSS
 XNK21     nmos  1u    20u   1   NK2L1  NB     VSS    VSS
-XK3       pmos  1u    8u    1   RK     FK     VDD    VDD
+XK3       pmos  1u    24u   1   RK     FK     VDD    VDD
 XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
 XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
 XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD
@@ -208,7 +211,7 @@ ROWS = [
      "VG NRL IT NB"),
     ("nmos", "XNGC7+XNG7 XNRC4+XNR4 XNGC8+XNG8 XNRC5+XNR5 XNGC9+XNG9",
      "VG NRL IT NB"),
-    ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNS",
+    ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNS1+XNS2+XNS3+XNS4",
      "ICONV NRL IT NB"),
     ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XNYC1+XNY1 XNYC2+XNY2",
      "ICONV INPB INNA IT NB"),
