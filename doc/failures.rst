@@ -325,3 +325,31 @@ left its window in five of the six seeds. A triple-stacked 1u/4u mirror spread 0
 1.17 on the same seeds, with one seed out of the window, but ran 11 % high on B at
 fast_hot and put that carrier 0.02 UT outside its window. We kept the halo stacks in
 this cut, so every corner has a live operating point, and the random error stays open.
+
+Drift at ff from the level shifter's diode
+------------------------------------------
+The first full run on the extracted core gave a drift of 5.9 % at fast_hot. Three terms
+added up from 27 C to 70 C at ff: the unsaturated XNS took a smaller share of I_T, so
+every copy rose 2.6 % against I_T/8; XK2 in the k reference had only 3.6 UT of drain
+voltage at 70 C, so k fell 1.1 %; and I_T itself rose 0.9 % against the bias current.
+XNS is now four units in series (a quarter unit) with a longer XPS, which cuts the first
+term to 0.8 %. XK3 became a 0.5u/12u device, whose larger V_SG lowers FK and gives XK2
+5.4 UT at fast_hot. On the schematic the drift at fast_hot fell to 1.95 %.
+
+A long shunt slowed the k reference
+-----------------------------------
+The first attempt at XK3 was 1u/24u. It gave XK2 the same margin, but its 24 um2 gate on
+FK slowed the flipped follower that holds RK, which carries the signal currents of both
+capacitor-side k pairs. THD at tt rose from 0.11 % to 0.79 % on the schematic and to
+1.15 % extracted, over the 1 % limit. The 0.5u/12u shunt has the same current density
+with a quarter of the gate area, and THD at tt is back at 0.11 % on the schematic.
+
+High clamp latches at fast_hot
+------------------------------
+At ff and 70 C the starts from 3VDD/4 and from VDD do not settle. A transient from VDD
+shows why: integrator B falls to the floor (0.06 V) while the high clamp of A stays half
+on, with HD at 0.71 V, HL at 0.48 V and OUTA about 1 UT below its operating point. With HL
+at mid-rail and HR pulled low by XH9, XH8 conducts backwards from HD into HR and holds the
+comparator tripped. Removing XH9 let XH8 restore the pull-up, but then A parked at the
+floor at tt. The clamp stays as it is in this cut, the start-up row stays open at
+fast_hot, and review case V2 describes the fix that is still to be built.
