@@ -431,7 +431,9 @@ the README's results table.
    * - C7
      - drift was 4.76 % at tt, mostly the low-V_GS error of C1 at 70 C.
      - serious
-     - Fixed with C1; no further drift attempt was needed (0.66 % at tt).
+     - Fixed with C1 at tt. At fast_hot the level shifter's diode XNS and an XK2 short of
+       saturation then moved f0 by 5.9 % from 27 C to 70 C on the extracted core. XNS is
+       now a quarter unit and XK3 a small 0.5u/12u shunt, which gives 1.9 % there.
      - drift at every corner.
    * - C8
      - Thin margins on trim_above_mismatch and on the phase margin at slow_cold.
@@ -470,9 +472,9 @@ two devices. Note that this review ran after the changes were built, not before.
        against I_T/8 there and about 1 % at ff and 27 C. The centre frequency then moves
        2.5 to 3.4 % from 27 C to 70 C at ff.
      - moderate
-     - Not fixed in this cut. The drift row is met at every corner, and its figure at
-       fast_hot is in the README's results table. A saturated XNS (a weaker NB-gated
-       unit) or a smaller shifter current would remove the term.
+     - XNS is now four units in series, a quarter unit, with a longer XPS, which cuts the
+       move of the copies from 27 C to 70 C at ff to 0.8 %. The copies now run about 11 %
+       above I_T/8 at every corner, which the trim absorbs.
      - drift at fast_hot.
    * - V2
      - The high clamp compares one G* unit against a release reference of about one or
