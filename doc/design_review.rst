@@ -426,7 +426,8 @@ the README's results table.
      - The test level was the nominal 5.16 nA, not a quarter of the simulated input bias.
      - moderate
      - main, thd and dr read the conveyor's class-A current from their own operating
-       point and print it as input_bias_na.
+       point and print it as input_bias_na. The stability bench still sets its trough
+       from the nominal 5.16 nA x T/300.15 K.
      - thd, dr and main.
    * - C7
      - drift was 4.76 % at tt, mostly the low-V_GS error of C1 at 70 C.
