@@ -23,7 +23,8 @@ bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # each block's shortest bench at the crossings of the corners, kept out of CI
-crossings: setup
+crossings: setup layout
+	signoff extract signoff/resonator.toml resonator
 	$(PYTHON) -m crossings.run
 
 # LAYOUT

@@ -118,14 +118,22 @@ def set_code(text, code):
     return changed
 
 
-# A [[cell]] entry may give its own schematic, a file or a list of files.
-def schematic_files(config):
+# A drawn cell runs from its extraction, as in sign-off; `signoff extract` writes it. A
+# [[cell]] entry may also give its own schematic, a file or a list of files.
+def schematic_files(config, extracted=ROOT / "build" / "extracted"):
     library = config["library"]
-    own = {cell["name"]: cell.get("schematic") for cell in config.get("cell", []) if "schematic" in cell}
+    cells = {cell["name"]: cell for cell in config.get("cell", [])}
     files = []
     for cell in library["cells"]:
-        entry = own.get(cell, library["schematic"])
-        names = entry if isinstance(entry, list) else [entry]
+        entry = cells.get(cell, {})
+        if entry.get("layout"):
+            path = extracted / f"{cell}.spice"
+            if not path.is_file():
+                raise CrossingError(f"no extraction of {cell} at {path}: run signoff extract first")
+            files.append(path)
+            continue
+        names = entry.get("schematic", library["schematic"])
+        names = names if isinstance(names, list) else [names]
         files += [ROOT / name.format(cell=cell) for name in names]
     return files
 

@@ -122,7 +122,7 @@ XNK18 NK1L8 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XK2 FK VK RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XNK2C1 FK IT NK2L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK21 NK2L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK3 RK FK VDD VDD sg13_lv_pmos w=0.5u l=12u as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; weak shunt, small gate: keeps XK2 saturated at ff and 70 C and RK stiff
+XK3 RK FK VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shunt of the RK follower, strong enough for code 31
 
 * G* BIAS
 * Two units at R0 carry I_G, so one unit reading a node at R0 would carry I_G/2.

@@ -108,7 +108,7 @@ XNK18     nmos  1u    20u   1   NK1L8  NB     VSS    VSS
 XK2       pmos  20u   2u    1   FK     VK     RK     VDD
 XNK2C1    nmos  1u    20u   1   FK     IT     NK2L1  VSS
 XNK21     nmos  1u    20u   1   NK2L1  NB     VSS    VSS
-XK3       pmos  0.5u  12u   1   RK     FK     VDD    VDD
+XK3       pmos  1u    10u   1   RK     FK     VDD    VDD
 XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
 XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
 XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD

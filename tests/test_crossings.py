@@ -93,3 +93,16 @@ def test_a_cell_with_its_own_schematic_list():
     }
     names = [path.name for path in run.schematic_files(config)]
     assert names == ["bias.spice", "resonator.spice", "integrator.spice"]
+
+
+def test_a_drawn_cell_runs_from_its_extraction(tmp_path):
+    config = {
+        "library": {"cells": ["bias", "resonator"], "schematic": "ip/{cell}.spice"},
+        "cell": [{"name": "resonator", "layout": "build/layout/resonator.gds"}],
+    }
+    with pytest.raises(run.CrossingError, match="no extraction of resonator"):
+        run.schematic_files(config, extracted=tmp_path)
+    (tmp_path / "resonator.spice").write_text("* extracted\n")
+    paths = run.schematic_files(config, extracted=tmp_path)
+    assert [path.name for path in paths] == ["bias.spice", "resonator.spice"]
+    assert paths[1].parent == tmp_path
