@@ -115,10 +115,11 @@ slow_cold at 70 C.
 Results
 -------
 
-The runs were made on commit 9cfabf2, whose circuit is that of c8c79e5. Every figure
-comes from the schematic netlists with their estimated wire loads, because nothing is
-extracted yet. ``make crossings`` took 3 min 18 s of wall time on two cores. All 14 runs
-gave their figures and no row was missed.
+The runs were made on commit db8505d. The resonator core runs from its C-only
+extraction, written by ``signoff extract``, and the other blocks from their schematics
+with estimated wire loads between them, as in sign-off. ``make crossings`` took
+4 min 37 s of wall time on two cores. All 14 runs gave their figures. One row is missed:
+the least V_DS at ff, 1.08 V and 70 C.
 
 .. list-table:: Operating point, trim DAC and THD at code 16
    :header-rows: 1
@@ -132,39 +133,39 @@ gave their figures and no row was missed.
    * - carrier_a (UT)
      - -1.686 to -1.322
      - -1.522
-     - -1.525
+     - -1.522
      - -1.517
      - -1.517
    * - carrier_b (UT)
      - -1.504 to -1.140
+     - -1.373
+     - -1.405
      - -1.374
-     - -1.418
-     - -1.375
-     - -1.375
+     - -1.374
    * - input_level (V)
      - 0.35 to 0.75
-     - 0.548
-     - 0.415
-     - 0.547
-     - 0.547
+     - 0.554
+     - 0.419
+     - 0.552
+     - 0.552
    * - preamp_dc (pA)
      - at most 412
-     - 47.8
-     - 84.9
-     - 46.9
-     - 46.9
+     - 53.6
+     - 81.0
+     - 52.1
+     - 52.1
    * - output_dc (nA)
      - at most 2.06
-     - 0.043
-     - 0.330
-     - 0.073
-     - 0.073
+     - 0.044
+     - 0.331
+     - 0.077
+     - 0.077
    * - saturation (UT)
      - at least 5
-     - 5.95
-     - 5.04
-     - 7.18
-     - 7.18
+     - 5.91
+     - 3.92 (missed)
+     - 7.14
+     - 7.14
    * - dac_monotonic
      - 1
      - 1
@@ -179,16 +180,16 @@ gave their figures and no row was missed.
      - 2.108
    * - thd (%)
      - at most 1
-     - 0.120
-     - 0.694
-     - 0.132
-     - 0.149
+     - 0.279
+     - 0.712
+     - 0.276
+     - 0.360
    * - centre frequency, code 16 (Hz)
      - reported
-     - 895
-     - 1154
-     - 908
-     - 1108
+     - 955
+     - 1190
+     - 971
+     - 1179
 
 .. list-table:: THD at tt over the trim range
    :header-rows: 1
@@ -196,39 +197,25 @@ gave their figures and no row was missed.
    * - code
      - centre frequency (Hz)
      - input stage bias (nA)
-     - fundamental (nA)
      - THD (%)
    * - 0
-     - 638
-     - 13.57
-     - 2.87
-     - 0.217
-   * - 16
-     - 998
-     - 21.17
-     - 4.49
-     - 0.141
+     - 679
+     - 14.78
+     - 0.187
    * - 31
-     - 1335
-     - 28.29
-     - 6.01
-     - 0.094
+     - 1425
+     - 30.85
+     - 0.429
 
-The code 16 line comes from ``signoff sim`` of the THD bench at tt on the same commit,
-for comparison. The THD limit of 1 % holds across the trim range, and distortion falls
-as the code raises every bias together.
+The THD limit of 1 % holds across the trim range. At code 16 the full sign-off run gives
+the tt figure.
 
-ff at 1.08 V is the tightest crossing. Its least V_DS is 5.04 UT, at the bottom devices
-of integrator B's discharge mirror, which leaves 0.04 UT of margin. V_X sits at
-0.415 V, IOUT's dc is 0.33 nA and THD is 0.69 %, all the highest of the crossings but
-within their rows. The same process and temperature at 1.32 V (fast_hot) miss the
-B-to-A carrier, V_X, IOUT's dc and the least V_DS on the sign-off's pending list, so
-the higher supply, not the fast process at 70 C, takes the channel off its operating
-point there.
-
-The MIM capacitance does not enter the dc solution. The op and trim DAC figures at cap
-wcs and cap bcs equal those of tt, and only the centre frequency moves, from 908 Hz to
-1108 Hz around tt's 998 Hz. The trim DAC holds its span at 2.107 to 2.108 (59/28 is
-2.107) and stays monotonic at every crossing. At ss and 70 C the carriers and V_X stay
-near their tt values, and the least V_DS is 5.95 UT at the cascode of the carrier
-removal.
+The miss at ff, 1.08 V and 70 C is XK2, the PMOS of the k reference that sits at RK. Its
+drain voltage is the V_SG of its shunt XK3 less about 6 UT, and at ff and 70 C that
+leaves 3.9 UT. A weaker XK3 (0.5u/12u) gave XK2 5.4 UT but could not carry the
+capacitor-side currents of both integrators at code 31, where THD rose to 82 %, so XK3 is
+1u/10u and the miss stays open in signoff/pending together with the same miss at
+fast_hot. The MIM capacitance does not enter the dc solution: the op and trim DAC
+figures at cap wcs and cap bcs equal those of tt, and only the centre frequency moves.
+The trim DAC holds its span at 2.107 to 2.108 (59/28 is 2.107) and stays monotonic at
+every crossing.

@@ -333,16 +333,18 @@ added up from 27 C to 70 C at ff: the unsaturated XNS took a smaller share of I_
 every copy rose 2.6 % against I_T/8; XK2 in the k reference had only 3.6 UT of drain
 voltage at 70 C, so k fell 1.1 %; and I_T itself rose 0.9 % against the bias current.
 XNS is now four units in series (a quarter unit) with a longer XPS, which cuts the first
-term to 0.8 %. XK3 became a 0.5u/12u device, whose larger V_SG lowers FK and gives XK2
-5.4 UT at fast_hot. On the schematic the drift at fast_hot fell to 1.95 %.
+term to 0.8 %. A weaker XK3 gave XK2 more margin but cost THD, as the next note says.
 
 A long shunt slowed the k reference
 -----------------------------------
 The first attempt at XK3 was 1u/24u. It gave XK2 the same margin, but its 24 um2 gate on
 FK slowed the flipped follower that holds RK, which carries the signal currents of both
 capacitor-side k pairs. THD at tt rose from 0.11 % to 0.79 % on the schematic and to
-1.15 % extracted, over the 1 % limit. The 0.5u/12u shunt has the same current density
-with a quarter of the gate area, and THD at tt is back at 0.11 % on the schematic.
+1.15 % extracted, over the 1 % limit. A 0.5u/12u shunt with the same current density and a
+quarter of the gate area brought THD at tt back to 0.11 %, but it could not carry the
+capacitor-side currents at code 31, where the crossing run gave 82 % THD. XK3 is now
+1u/10u: THD at code 31 is 0.16 % on the schematic, and XK2 keeps 4.0 UT at fast_hot, short
+of the 5 UT of the saturation row. That miss stays open.
 
 High clamp latches at fast_hot
 ------------------------------
