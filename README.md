@@ -56,56 +56,53 @@ whose halo implants give them about 130 mV of V_GS there.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wailog.toml` on commit dcda60c
-(2026-12-20). The resonator core is simulated from the C-only extraction of its drawn
+Every figure below comes from `signoff run signoff/wailog.toml` on commit db8505d
+(2026-12-21). The resonator core is simulated from the C-only extraction of its drawn
 layout, and the other blocks from their schematics with estimated wire loads between
-them. The supply current comes from `signoff sim signoff/wailog.toml idd --corner tt` on
-commit 565f0a1, after the idd deck was lengthened past the power-up (the circuit is the
-same). The model does not exist yet. Rows that are missed stand in `signoff/pending` with
+them. The model does not exist yet. Rows that are missed stand in `signoff/pending` with
 their reasons.
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
-| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.25 dB | tt | | | met |
-| main | >= 10 dB | 13.31 dB | fast_hot | 13.31 dB | 18.26 dB | met |
-| fc_trimmed | <= 3 % | 0.94 % | tt | 0.40 % | 0.94 % | met |
-| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.22 % | tt sample 22 | 0.03 % | 1.22 % | met |
-| fc_untrimmed, code 16 | reported | | | 962 Hz | 1218 Hz | reported |
-| fc_untrimmed_mismatch | reported | | | 852 Hz | 1254 Hz | reported |
-| trim_below | >= 8 % | 20.8 % | fast_hot | 20.8 % | 38.6 % | met |
-| trim_below_mismatch | >= 8 % | 20.1 % | tt sample 8 | 20.1 % | 45.2 % | met |
-| trim_above | >= 8 % | 28.7 % | slow_cold | 28.7 % | 61.8 % | met |
-| trim_above_mismatch | >= 8 % | 13.8 % | tt sample 20 | 13.8 % | 68.0 % | met |
+| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.24 dB | tt | | | met |
+| main | >= 10 dB | 13.04 dB | fast_hot | 13.04 dB | 18.27 dB | met |
+| fc_trimmed | <= 3 % | 0.77 % | tt | 0.52 % | 0.77 % | met |
+| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.12 % | 27 samples | | | open: samples 2, 5 and 27 give no figure |
+| fc_untrimmed, code 16 | reported | | | 963 Hz | 1232 Hz | reported |
+| trim_below | >= 8 % | 18.9 % | fast_hot | 18.9 % | 38.6 % | met |
+| trim_below_mismatch | >= 8 % | 14.1 % | 27 samples | | | open: three samples give no figure |
+| trim_above | >= 8 % | 28.9 % | slow_cold | 28.9 % | 62.8 % | met |
+| trim_above_mismatch | >= 8 % | 28.2 % | 27 samples | | | open: three samples give no figure |
 | q_trimmed | 1.7 to 2.3 | 1.82 | fast_hot | 1.82 | 2.14 | met |
-| thd | <= 1 % | 0.54 % | fast_hot | 0.34 % | 0.54 % | met |
+| thd | <= 1 % | 0.68 % | fast_hot | 0.27 % | 0.68 % | met |
 | dr | >= 40 dB | 36.3 dB | slow_cold | 36.3 dB | 37.1 dB | open |
 | idd | <= 0.5 uA | 0.288 uA | tt | | | met |
-| drift | <= 5 % | 1.89 % | fast_hot | 0.12 % | 1.89 % | met (stretch 2 % met too) |
-| stability | >= 45 deg | 57.4 deg | slow_cold | 57.4 deg | 58.8 deg | met |
+| drift | <= 5 % | 3.37 % | fast_hot | 0.14 % | 3.37 % | met |
+| stability | >= 45 deg | 57.4 deg | slow_cold | 57.4 deg | 58.7 deg | met |
 | startup | <= 20 ms | | | | | open: two cases do not settle at fast_hot |
 | model_fc | <= 2 % | | | | | not built |
 
-Start-up settles in 15.6 ms at tt (the supply ramp is the slowest case) and in 5.8 ms at
-slow_cold, with all seven cases judged. At fast_hot the starts from 3VDD/4 and VDD do not
-settle, because the high clamp latches half on (doc/failures.rst, review case V2).
+At fast_hot the starts from 3VDD/4 and VDD do not settle, because the high clamp
+latches half on (doc/failures.rst, review case V2). Three of the thirty mismatch samples
+give a response that peaks at the lower edge of the trim search's sweep, so the search
+refuses them; the cause is not analysed yet.
 
-The rows of our own hold the operating point that every figure assumes, and all of them
-hold at every corner on the extracted core:
+The rows of our own hold the operating point that every figure assumes:
 
-| row | limit | least | greatest |
-|---|---|---|---|
-| carrier_a | -1.686 to -1.322 UT | -1.523 UT | -1.517 UT |
-| carrier_b | -1.504 to -1.140 UT | -1.424 UT | -1.356 UT |
-| input_level (V_X) | 0.35 to 0.75 V | 0.452 V | 0.637 V |
-| preamp_dc | <= 412 pA | 48 pA | 137 pA |
-| output_dc | <= 2.06 nA | 0.009 nA | 0.476 nA |
-| saturation | >= 5 UT | 5.13 UT | 7.14 UT |
-| dac_monotonic | 1 | 1 | 1 |
-| dac_span | 2.065 to 2.149 | 2.107 | 2.108 |
+| row | limit | least | greatest | status |
+|---|---|---|---|---|
+| carrier_a | -1.686 to -1.322 UT | -1.524 UT | -1.517 UT | met |
+| carrier_b | -1.504 to -1.140 UT | -1.423 UT | -1.356 UT | met |
+| input_level (V_X) | 0.35 to 0.75 V | 0.452 V | 0.637 V | met |
+| preamp_dc | <= 412 pA | 48 pA | 137 pA | met |
+| output_dc | <= 2.06 nA | 0.009 nA | 0.472 nA | met |
+| saturation | >= 5 UT | 3.97 UT | 7.14 UT | open: XK2 of the k reference at fast_hot |
+| dac_monotonic | 1 | 1 | 1 | met |
+| dac_span | 2.065 to 2.149 | 2.107 | 2.108 | met |
 
 `signoff run signoff/resonator.toml` on the same commit signs off the drawn core: zero
 DRC errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of 2.14
-at tt, 2.11 at slow_cold and 1.89 at fast_hot, and the planted layout fault caught. The
+at tt, 2.11 at slow_cold and 1.90 at fast_hot, and the planted layout fault caught. The
 core measures 297 um x 359 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
 
 ## Commands
