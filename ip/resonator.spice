@@ -6,7 +6,7 @@
 * falls to 1.5 UT at ff and 70 C. The copies share the cascode gate IT and so hold their
 * bottom units at the same drain voltage. XNS sits at V_DS = V(NB), unsaturated at ff and
 * 70 C, so its share of I_T moves with temperature there. A quarter-unit XNS keeps that
-* move to about 1.4 % of every copy from 27 C to 70 C, and a copy is about I_T/7.4.
+* move to about 0.8 % of every copy from 27 C to 70 C at ff, and a copy is about I_T/7.2.
 XNRC1 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; cascode diodes, sources joined at NRL
 XNRC2 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNRC3 IT IT NRL VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -21,7 +21,7 @@ XNR4 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR5 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR6 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR7 NRL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPS NB NB NRL NRL sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shift, 6.9 UT at ff 70 C
+XPS NB NB NRL NRL sg13_lv_pmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shift, NRL at 6.5 UT at ff 70 C
 XNS1 NB NB NS1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; four units in series, a quarter unit
 XNS2 NS1 NB NS2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNS3 NS2 NB NS3 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
