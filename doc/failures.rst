@@ -346,6 +346,29 @@ capacitor-side currents at code 31, where the crossing run gave 82 % THD. XK3 is
 1u/10u: THD at code 31 is 0.16 % on the schematic, and XK2 keeps 4.0 UT at fast_hot, short
 of the 5 UT of the saturation row. That miss stays open.
 
+k reference at fast_hot, third and fourth attempts
+--------------------------------------------------
+XK2 needs FK at least 5 UT under RK, which puts the V_SG of the shunt XK3 at 11 UT or more
+(0.32 V at 70 C) with RK's whole load. With cascoded sinks, FK must also stay 5 UT above
+the sinks' cascodes, near NRL, which leaves no room at slow_cold. An lv shunt sized for one
+end misses the other, as the two notes above show. Two more attempts were run this cut,
+each on the extracted core with the op, thd and resonator sign-off benches:
+
+- A thick-oxide XK3 (sg13_hv_pmos 1u/4u) with uncascoded sinks, seven at VK and one at FK,
+  so that their drain-voltage effect still gives UT ln 8. XK2 kept 12 UT or more at every
+  one of ten corners and crossings on codes 0, 16 and 31, and the op converged at all 30.
+  At code 31 and tt, though, the THD transient drove integrator A to the floor within
+  0.3 ms. FK reached VSS, the shunt could not carry A's k-pair currents and RK fell from
+  1.05 V to 0.89 V, which stopped the gyrator. Wider shunts (2u/1u, 4u/1u) lost the op at
+  code 0 at tt and at ff 0 C.
+- R0 moved up by UT ln 4 (XR2 12u at 1/12 of XR1's density). XK2 kept 5.33 UT at
+  fast_hot, but the follower shunts XT9 were left 4 UT under VDD. THD at code 31 and tt
+  rose from 0.43 % to 7.2 %, and the slow_cold transient at code 31 stopped.
+
+Both were taken back. The row saturation stays open at fast_hot with XK2 at 4.0 UT. The
+shunt has to hold 0.3 V of V_SG at rest and still source several times its rest current in
+a code-31 peak, so the fix is a different RK driver, not a new size.
+
 High clamp latches at fast_hot
 ------------------------------
 At ff and 70 C the starts from 3VDD/4 and from VDD do not settle. A transient from VDD
