@@ -346,12 +346,12 @@ capacitor-side currents at code 31, where the crossing run gave 82 % THD. XK3 is
 1u/10u: THD at code 31 is 0.16 % on the schematic, and XK2 keeps 4.0 UT at fast_hot, short
 of the 5 UT of the saturation row. That miss stays open.
 
-k reference at fast_hot, third and fourth attempts
---------------------------------------------------
+k reference at fast_hot, further attempts
+-----------------------------------------
 XK2 needs FK at least 5 UT under RK, which puts the V_SG of the shunt XK3 at 11 UT or more
 (0.32 V at 70 C) with RK's whole load. With cascoded sinks, FK must also stay 5 UT above
 the sinks' cascodes, near NRL, which leaves no room at slow_cold. An lv shunt sized for one
-end misses the other, as the two notes above show. Two more attempts were run this cut,
+end misses the other, as the two notes above show. Three more attempts were run this cut,
 each on the extracted core with the op, thd and resonator sign-off benches:
 
 - A thick-oxide XK3 (sg13_hv_pmos 1u/4u) with uncascoded sinks, seven at VK and one at FK,
@@ -365,9 +365,19 @@ each on the extracted core with the op, thd and resonator sign-off benches:
   fast_hot, but the follower shunts XT9 were left 4 UT under VDD. THD at code 31 and tt
   rose from 0.43 % to 7.2 %, and the slow_cold transient at code 31 stopped.
 
-Both were taken back. The row saturation stays open at fast_hot with XK2 at 4.0 UT. The
-shunt has to hold 0.3 V of V_SG at rest and still source several times its rest current in
-a code-31 peak, so the fix is a different RK driver, not a new size.
+- A PMOS follower XKF between FK and the gate of an unchanged XK3, biased by one unit from
+  VB, which puts FK one more V_SG down. The sinks took their cascode gate from FK, with a
+  diode-connected cascode on the XK2 side, so that both bottom units sat at the same drain
+  voltage. On the schematic XK2 kept 6.8 UT or more and k stayed within 0.6 % at all 30
+  corners, crossings and codes. The extracted core bench at slow_cold then found no
+  operating point, or one with both capacitors at the floor and RK pulled down to 0.47 V,
+  for each of three follower and shunt sizes, and a nodeset or a transient op started from
+  the live capacitor voltages did not help.
+
+All three were taken back. The row saturation stays open at fast_hot with XK2 at 4.0 UT.
+The shunt has to hold 0.3 V of V_SG at rest and still source several times its rest
+current in a code-31 peak, and the operating point must still converge, so the fix is a
+different RK driver together with the convergence work of review case V5.
 
 High clamp latches at fast_hot
 ------------------------------
