@@ -57,7 +57,7 @@ SCHEMATIC_LOOPS = (
     Loop("fvfa", "integrator", "F", 1, "xdut.xcore.xa"),
     Loop("fvfb", "integrator", "F", 1, "xdut.xcore.xb"),
     Loop("r0", "resonator", "FR", 1, "xdut.xcore"),
-    Loop("rk", "resonator", "FK", 1, "xdut.xcore"),
+    Loop("rk", "resonator", "GK", 1, "xdut.xcore"),
     Loop("reference", "resonator", "NB", 7, "xdut.xcore", "NRL", "xdut.nb"),
 )
 
@@ -67,7 +67,7 @@ EXTRACTED_LOOPS = (
     Loop("fvfa", "resonator", "xa_f", 1, "xdut.xcore"),
     Loop("fvfb", "resonator", "xb_f", 1, "xdut.xcore"),
     Loop("r0", "resonator", "fr", 1, "xdut.xcore"),
-    Loop("rk", "resonator", "fk", 1, "xdut.xcore"),
+    Loop("rk", "resonator", "gk", 1, "xdut.xcore"),
     Loop("reference", "resonator", "NB", 7, "xdut.xcore", "nrl", "xdut.nb"),
 )
 

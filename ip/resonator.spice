@@ -101,28 +101,27 @@ XR3 R0 FR VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    
 
 * K REFERENCE
 * RK = R0 - UT ln 8 sets k: one PMOS unit at R0 carries 8 NMOS units, one at RK carries 1.
-* XK2 must stay saturated: with a strong shunt it had 2.2 UT at 70 C and k fell 11 %.
+* XK2 needs its drain FK 11 UT under VDD, more than the shunt XK3 takes at fast_hot, so
+* XK3's gate is driven from FK through the follower XKF, which puts FK one more V_SG down.
+* FK then falls to 0.38 V at slow_cold, below NRL, so both sinks take their cascode gate
+* from FK itself. XNK2C is a diode at FK and XNK1C copies its level onto the eight units,
+* so the bottom units of both sides sit at the same drain voltage at every corner.
 XK1 VK VK R0 VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XNK1C1 VK IT NK1L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK11 NK1L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C2 VK IT NK1L2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK12 NK1L2 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C3 VK IT NK1L3 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK13 NK1L3 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C4 VK IT NK1L4 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK14 NK1L4 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C5 VK IT NK1L5 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK15 NK1L5 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C6 VK IT NK1L6 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK16 NK1L6 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C7 VK IT NK1L7 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK17 NK1L7 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK1C8 VK IT NK1L8 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK18 NK1L8 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK1C VK FK NK1L VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; eight units wide, short, small gate on FK
+XNK11 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK12 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK13 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK14 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK15 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK16 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK17 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNK18 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XK2 FK VK RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XNK2C1 FK IT NK2L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XNK21 NK2L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XK3 RK FK VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shunt of the RK follower, strong enough for code 31
+XNK2C FK FK NK2L VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one unit at the density of XNK1C
+XNK21 NK2L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XKF VSS FK GK GK sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; well at its source, 0.08 to 0.25 V of shift
+XKB GK VB VDD VDD sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; one unit from the R0 diode's gate
+XK3 RK GK VDD VDD sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; shunt of the RK follower, strong enough for code 31
 
 * G* BIAS
 * Two units at R0 carry I_G, so one unit reading a node at R0 would carry I_G/2.

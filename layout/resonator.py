@@ -89,26 +89,21 @@ XNR2C4    nmos  1u    20u   1   FR     IT     NR2L4  VSS
 XNR24     nmos  1u    20u   1   NR2L4  NB     VSS    VSS
 XR3       pmos  1u    8u    1   R0     FR     VDD    VDD
 XK1       pmos  20u   2u    1   VK     VK     R0     VDD
-XNK1C1    nmos  1u    20u   1   VK     IT     NK1L1  VSS
-XNK11     nmos  1u    20u   1   NK1L1  NB     VSS    VSS
-XNK1C2    nmos  1u    20u   1   VK     IT     NK1L2  VSS
-XNK12     nmos  1u    20u   1   NK1L2  NB     VSS    VSS
-XNK1C3    nmos  1u    20u   1   VK     IT     NK1L3  VSS
-XNK13     nmos  1u    20u   1   NK1L3  NB     VSS    VSS
-XNK1C4    nmos  1u    20u   1   VK     IT     NK1L4  VSS
-XNK14     nmos  1u    20u   1   NK1L4  NB     VSS    VSS
-XNK1C5    nmos  1u    20u   1   VK     IT     NK1L5  VSS
-XNK15     nmos  1u    20u   1   NK1L5  NB     VSS    VSS
-XNK1C6    nmos  1u    20u   1   VK     IT     NK1L6  VSS
-XNK16     nmos  1u    20u   1   NK1L6  NB     VSS    VSS
-XNK1C7    nmos  1u    20u   1   VK     IT     NK1L7  VSS
-XNK17     nmos  1u    20u   1   NK1L7  NB     VSS    VSS
-XNK1C8    nmos  1u    20u   1   VK     IT     NK1L8  VSS
-XNK18     nmos  1u    20u   1   NK1L8  NB     VSS    VSS
+XNK1C     nmos  8u    2u    1   VK     FK     NK1L   VSS
+XNK11     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK12     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK13     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK14     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK15     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK16     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK17     nmos  1u    20u   1   NK1L   NB     VSS    VSS
+XNK18     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XK2       pmos  20u   2u    1   FK     VK     RK     VDD
-XNK2C1    nmos  1u    20u   1   FK     IT     NK2L1  VSS
-XNK21     nmos  1u    20u   1   NK2L1  NB     VSS    VSS
-XK3       pmos  1u    10u   1   RK     FK     VDD    VDD
+XNK2C     nmos  1u    2u    1   FK     FK     NK2L   VSS
+XNK21     nmos  1u    20u   1   NK2L   NB     VSS    VSS
+XKF       pmos  8u    2u    1   VSS    FK     GK     GK
+XKB       pmos  2u    16u   1   GK     VB     VDD    VDD
+XK3       pmos  1u    10u   1   RK     GK     VDD    VDD
 XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
 XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
 XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD
@@ -197,10 +192,10 @@ def integrator_row(instance):
 
 
 ROWS = [
-    ("nmos", "XNK1C1+XNK11 XNK1C2+XNK12 XNK1C3+XNK13 XNK1C4+XNK14 XNK1C5+XNK15",
-     "VK IT NB"),
-    ("nmos", "XNK1C6+XNK16 XNK1C7+XNK17 XNK1C8+XNK18 XNK2C1+XNK21 XNR2C1+XNR21",
-     "VK FK FR IT NB"),
+    ("nmos", "XNK1C XNK11 XNK12 XNK13 XNK14 XNK2C+XNK21 XNK15 XNK16 XNK17 XNK18",
+     "VK FK NK1L NB"),
+    ("nmos", "XNR2C1+XNR21",
+     "FR IT NB"),
     ("nmos", "XNR2C2+XNR22 XNR2C3+XNR23 XNR2C4+XNR24 XNR1C1+XNR11 XNR1C2+XNR12",
      "FR VB IT NB"),
     ("nmos", "XNR1C3+XNR13 XNR1C4+XNR14 XNR1C5+XNR15 XNR1C6+XNR16 XNR1C7+XNR17",
@@ -226,9 +221,9 @@ ROWS = [
     ("pmos", "dummy XB.XT4 XB.XT3 XB.XT1 XB.XT2 dummy | dummy XA.XT4 XA.XT3 XA.XT1 XA.XT2 dummy | "
              "dummy XK1 XK2 dummy | dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy",
      "VDD IN VG INNA R0 XA.DM VK INPB FK INNB RK XB.DM FAB XA.CAP OUTA FBA XB.CAP OUTB"),
-    ("pmos", "XR1 XR2 XR3 XK3 | XA.XT9 XA.XH1 XA.XH4 XA.XH7 XA.XH8 XA.XH5 XA.XL1 | "
-             "XB.XT9 XB.XH1 XB.XH4 XB.XH7 XB.XH8 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS",
-     "VB FR R0 FK RK VG XA.F XA.HS XA.HD XA.HR XA.HL XA.CAP "
+    ("pmos", "XR1 XR2 XR3 XK3 XKB | XA.XT9 XA.XH1 XA.XH4 XA.XH7 XA.XH8 XA.XH5 XA.XL1 | "
+             "XB.XT9 XB.XH1 XB.XH4 XB.XH7 XB.XH8 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS | XKF",
+     "VSS VB FR R0 FK GK RK VG XA.F XA.HS XA.HD XA.HR XA.HL XA.CAP "
      "XB.F XB.HS XB.HD XB.HR XB.HL XB.CAP OUTA OUTB NB NRL"),
 ]
 
