@@ -434,8 +434,8 @@ the README's results table.
      - serious
      - Fixed with C1 at tt. At fast_hot the level shifter's diode XNS and an XK2 short of
        saturation then moved f0 by 5.9 % from 27 C to 70 C on the extracted core. XNS is
-       now a quarter unit and XK3 a 1u/10u shunt, which gives 3.4 % there. XK2 still
-       has only 4.0 UT at fast_hot, listed in signoff/pending.
+       now a quarter unit. XK3 takes its gate from FK through the follower XKF, and the
+       k sinks take their cascode gate from FK, so XK2 keeps 6.6 UT at fast_hot.
      - drift at every corner.
    * - C8
      - Thin margins on trim_above_mismatch and on the phase margin at slow_cold.

@@ -364,20 +364,20 @@ each on the extracted core with the op, thd and resonator sign-off benches:
 - R0 moved up by UT ln 4 (XR2 12u at 1/12 of XR1's density). XK2 kept 5.33 UT at
   fast_hot, but the follower shunts XT9 were left 4 UT under VDD. THD at code 31 and tt
   rose from 0.43 % to 7.2 %, and the slow_cold transient at code 31 stopped.
-
 - A PMOS follower XKF between FK and the gate of an unchanged XK3, biased by one unit from
   VB, which puts FK one more V_SG down. The sinks took their cascode gate from FK, with a
   diode-connected cascode on the XK2 side, so that both bottom units sat at the same drain
-  voltage. On the schematic XK2 kept 6.8 UT or more and k stayed within 0.6 % at all 30
-  corners, crossings and codes. The extracted core bench at slow_cold then found no
-  operating point, or one with both capacitors at the floor and RK pulled down to 0.47 V,
-  for each of three follower and shunt sizes, and a nodeset or a transient op started from
-  the live capacitor voltages did not help.
+  voltage. On the schematic XK2 kept 6.8 UT or more and k moved by less than 2 % over all
+  30 corners, crossings and codes. With the halo-stack discharge mirrors, the extracted core
+  bench at slow_cold then found no operating point, or one with both capacitors at the
+  floor and RK pulled down to 0.47 V, for each of three follower and shunt sizes, and a
+  nodeset or a transient op started from the live capacitor voltages did not help.
 
-All three were taken back. The row saturation stays open at fast_hot with XK2 at 4.0 UT.
-The shunt has to hold 0.3 V of V_SG at rest and still source several times its rest
-current in a code-31 peak, and the operating point must still converge, so the fix is a
-different RK driver together with the convergence work of review case V5.
+The thick-oxide shunt and the higher R0 were taken back. The follower stays: with the
+new discharge mirrors of review case V3 the extracted core bench converges at all three
+corners (core_q 1.93 to 2.15), the channel's op converges at all 30 corners, crossings and
+codes on the schematic, and XK2 keeps 6.6 UT at fast_hot on the extracted core. Which device choices let the operating point converge is still not
+understood (review case V5).
 
 High clamp latches at fast_hot
 ------------------------------
