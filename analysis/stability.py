@@ -51,7 +51,8 @@ class Loop:
 
 # The reference loop runs NRL -> XPS -> NB -> bottom units -> NRL, so it is broken at the
 # gates of the seven bottom units alone; the copies on NB are outside it. A device whose
-# channel touches the node (a diode such as XPS) keeps its gate.
+# channel touches the node (a diode such as XPS) keeps its gate. The discharge mirror loop
+# runs DM -> XT5F -> DG -> bottoms -> DL -> XT5C -> DM and is broken at the follower's gate.
 SCHEMATIC_LOOPS = (
     Loop("conveyor", "conveyor", "F", 6, "xdut.xconv"),
     Loop("fvfa", "integrator", "F", 1, "xdut.xcore.xa"),
@@ -59,6 +60,8 @@ SCHEMATIC_LOOPS = (
     Loop("r0", "resonator", "FR", 1, "xdut.xcore"),
     Loop("rk", "resonator", "FK", 1, "xdut.xcore"),
     Loop("reference", "resonator", "NB", 7, "xdut.xcore", "NRL", "xdut.nb"),
+    Loop("mirrora", "integrator", "DM", 1, "xdut.xcore.xa", "DG"),
+    Loop("mirrorb", "integrator", "DM", 1, "xdut.xcore.xb", "DG"),
 )
 
 # The extracted core is one flat subcircuit, and an integrator's net F is xa_f there.
@@ -69,6 +72,8 @@ EXTRACTED_LOOPS = (
     Loop("r0", "resonator", "fr", 1, "xdut.xcore"),
     Loop("rk", "resonator", "fk", 1, "xdut.xcore"),
     Loop("reference", "resonator", "NB", 7, "xdut.xcore", "nrl", "xdut.nb"),
+    Loop("mirrora", "resonator", "xa_dm", 1, "xdut.xcore", "xa_dg"),
+    Loop("mirrorb", "resonator", "xb_dm", 1, "xdut.xcore", "xb_dg"),
 )
 
 

@@ -8,20 +8,25 @@ XT3 INN INN OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XT4 DM INN RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 * DISCHARGE MIRROR
-* The bottom devices are series stacks of four minimum-length units. Their halo implants
-* hold V_GS near 130 mV at ff and 70 C, where a long 1u/4u unit carries the same current
-* at 25 mV, so the stacked-diode mirror stays within 2 % at every corner. Eight units
-* matched better but broke the operating point at code 0 and 0 C.
-XT5C DM DM DL VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; small gates, pole well above f0
-XT5_0 DL DL T5S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 x 1u/0.13u in series
-XT5_1 T5S1 DL T5S2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_2 T5S2 DL T5S3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT5_3 T5S3 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6C CAP DM DO VSS sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_0 DO DL T6S1 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_1 T6S1 DL T6S2 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_2 T6S2 DL T6S3 VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XT6_3 T6S3 DL VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The bottoms are series stacks of four 1u/10u units, 40 um2 a side, so the ratio spreads
+* about 2 % in mismatch runs. At ff and 70 C a long NMOS carries its current at 1 to 2 UT of
+* V_GS, so the follower XT5F hangs their gate DG below DM and lifts the drains DL and DO to
+* at least 5 UT. XT5N runs the follower at about six times the mirror's own current, which
+* damps the loop through DM and DG alike in A and B.
+* The channel delay of the stacks lies inside that loop: 1u/20u units left it 20 degrees of
+* phase margin on the schematic, so the stacks stay short.
+XT5C DM DM DL VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; input cascode
+XT6C CAP DM DO VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XT5F VDD DM DG VSS sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u    ; level-shifting follower
+XT5N DG DG VSS VSS sg13_lv_nmos w=1u l=5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT5_0 DL DG T5S1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 4 x 1u/10u in series
+XT5_1 T5S1 DG T5S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT5_2 T5S2 DG T5S3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT5_3 T5S3 DG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6_0 DO DG T6S1 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6_1 T6S1 DG T6S2 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6_2 T6S2 DG T6S3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XT6_3 T6S3 DG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CAPACITOR
 XC1 CAP VSS cap_cmim w=32u l=62.5u    ; 4 x 3 pF units for the common-centroid layout, 12 pF for the noise

@@ -138,16 +138,18 @@ XT1       pmos  20u   2u    1   INP    INP    OUT    VDD
 XT2       pmos  20u   2u    1   CAP    INP    RK     VDD
 XT3       pmos  20u   2u    1   INN    INN    OUT    VDD
 XT4       pmos  20u   2u    1   DM     INN    RK     VDD
-XT5C      nmos  1u    4u    1   DM     DM     DL     VSS
-XT5_0     nmos  1u    0.13u 1   DL     DL     T5S1   VSS
-XT5_1     nmos  1u    0.13u 1   T5S1   DL     T5S2   VSS
-XT5_2     nmos  1u    0.13u 1   T5S2   DL     T5S3   VSS
-XT5_3     nmos  1u    0.13u 1   T5S3   DL     VSS    VSS
-XT6C      nmos  1u    4u    1   CAP    DM     DO     VSS
-XT6_0     nmos  1u    0.13u 1   DO     DL     T6S1   VSS
-XT6_1     nmos  1u    0.13u 1   T6S1   DL     T6S2   VSS
-XT6_2     nmos  1u    0.13u 1   T6S2   DL     T6S3   VSS
-XT6_3     nmos  1u    0.13u 1   T6S3   DL     VSS    VSS
+XT5C      nmos  2u    1u    1   DM     DM     DL     VSS
+XT6C      nmos  2u    1u    1   CAP    DM     DO     VSS
+XT5F      nmos  0.3u  10u   1   VDD    DM     DG     VSS
+XT5N      nmos  1u    5u    1   DG     DG     VSS    VSS
+XT5_0     nmos  1u    10u   1   DL     DG     T5S1   VSS
+XT5_1     nmos  1u    10u   1   T5S1   DG     T5S2   VSS
+XT5_2     nmos  1u    10u   1   T5S2   DG     T5S3   VSS
+XT5_3     nmos  1u    10u   1   T5S3   DG     VSS    VSS
+XT6_0     nmos  1u    10u   1   DO     DG     T6S1   VSS
+XT6_1     nmos  1u    10u   1   T6S1   DG     T6S2   VSS
+XT6_2     nmos  1u    10u   1   T6S2   DG     T6S3   VSS
+XT6_3     nmos  1u    10u   1   T6S3   DG     VSS    VSS
 XC1       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
@@ -180,19 +182,22 @@ PORTS = ["VDD", "VSS", "IN", "OUTA", "OUTB", "IT", "ICONV", "VG", "NB"]
 # Device rows from the bottom up. "A+B+C" shares the diffusion along a series chain,
 # "dummy" is an end dummy tied to the rail, "|" widens the gap. Each row lists the tracks
 # of its channel, bottom track first.
-def discharge_pair(instance):
-    """Both discharge stacks of one integrator on one strip, mirrored about a VSS column."""
-    left = ["XT5C"] + [f"XT5_{index}" for index in range(4)]
-    right = [f"XT6_{index}" for index in reversed(range(4))] + ["XT6C"]
-    return "+".join(instance + "." + name for name in left + right)
+def mirror_row(instance):
+    """The two discharge stacks unit by unit in A B B A B A A B order, so both stacks share
+    one centroid, with end dummies. The cascodes and the follower sit in front, near DM."""
+    order = "XT5_0 XT6_0 XT6_1 XT5_1 XT6_2 XT5_2 XT5_3 XT6_3".split()
+    items = " ".join(f"{instance}.{name}" for name in ["XT5F", "XT5C", "XT6C", "XT5N"])
+    items += " | dummy " + " ".join(f"{instance}.{name}" for name in order) + " dummy"
+    tracks = "DL DM DG VDD T5S1 T6S1 T5S2 T6S2 T5S3 T6S3 DO CAP VSS".split()
+    return ("nmos", items, " ".join(net if net in ("VDD", "VSS") else f"{instance}.{net}" for net in tracks))
 
 
 def integrator_row(instance):
-    items = (f"{discharge_pair(instance)} {instance}.XT8C {instance}.XT8 "
+    items = (f"{instance}.XT8C {instance}.XT8 "
              f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
-    tracks = [f"{instance}.{net}" for net in "DM DL CAP F FL HS HD HR HL".split()]
-    tracks[1:1] = ["IT"]
-    tracks[3:3] = ["NB"]
+    tracks = [f"{instance}.{net}" for net in "F FL HS HD HR HL".split()]
+    tracks[0:0] = ["IT"]
+    tracks[2:2] = ["NB"]
     return ("nmos", items, " ".join(tracks))
 
 
@@ -223,6 +228,8 @@ ROWS = [
      "FBA NB"),
     integrator_row("XA"),
     integrator_row("XB"),
+    mirror_row("XA"),
+    mirror_row("XB"),
     ("pmos", "dummy XB.XT4 XB.XT3 XB.XT1 XB.XT2 dummy | dummy XA.XT4 XA.XT3 XA.XT1 XA.XT2 dummy | "
              "dummy XK1 XK2 dummy | dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy",
      "VDD IN VG INNA R0 XA.DM VK INPB FK INNB RK XB.DM FAB XA.CAP OUTA FBA XB.CAP OUTB"),
@@ -243,8 +250,8 @@ CAPACITORS = [
 # TopMetal1, whose 1.64 um spacing needs four trunks between them. Bias trunks separate
 # the k-pair inputs, because their coupling raises the extracted Q.
 TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK IN VB INNA FR INPB VK INNB FK OUTA OUTB "
-          "ICONV FAB FBA NRL XA.DM XA.HS XA.DL XA.HD XA.F XA.HR XA.HL "
-          "XB.DM XB.HS XB.DL XB.HD XB.F XB.HR XB.HL").split()
+          "ICONV FAB FBA NRL XA.DM XA.HS XA.HD XA.F XA.HR XA.HL "
+          "XB.DM XB.HS XB.HD XB.F XB.HR XB.HL").split()
 
 # PITCHES AND LAYERS
 GRID = 0.005
