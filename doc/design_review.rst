@@ -495,11 +495,15 @@ two devices. Note that this review ran after the changes were built, not before.
        its window in five of the six seeds, because node A's dc balance multiplies that
        error by about 1.5. The systematic error of 2 % hides a random one of about 20 %.
      - serious
-     - Open. A triple-stacked 1u/4u mirror spreads about 8 % but misses the carrier
-       window at fast_hot by 0.02 UT. A mirror with long bottoms held at 4 UT by a
-       level-shifted input is the proposed fix. Listed in signoff/pending.
-     - The mismatch rows of the trim bench, which do not check the carriers. The
-       six-seed run is recorded in the failure notes.
+     - The bottoms are now series stacks of four 1u/10u units, interleaved with end
+       dummies, and the follower XT5F holds their drains at 5 UT or more at every corner.
+       Over seeds 1 to 30 at tt the ratio spreads 1.7 % (A) and 2.0 % (B) at one sigma,
+       against 22 % and 23 % before. carrier_b still falls up to 0.03 UT under its window
+       in 3 of the 30 samples, so the item stays in signoff/pending.
+     - The mismatch rows of the trim bench. The carriers over the seeds come from the op
+       runs at tt on commit 30d7b51 listed in the failure notes (op bench deck, kit
+       mismatch libraries, .option seed=1 to 30), where 27 of the 30 samples have both
+       carriers inside their windows and all 30 do with the mirrors' mismatch switched off.
    * - V4
      - At ff and 70 C the NMOS devices of the clamp that are meant to be off sit at a few
        millivolts of V_GS and conduct about half a unit, which moves the trip point.

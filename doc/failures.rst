@@ -326,6 +326,80 @@ left its window in five of the six seeds. A triple-stacked 1u/4u mirror spread 0
 fast_hot and put that carrier 0.02 UT outside its window. We kept the halo stacks in
 this cut, so every corner has a live operating point, and the random error stays open.
 
+Mismatch samples with B at the floor
+------------------------------------
+In the 30-sample trim run at tt on db8505d, samples 2 and 5 gave no figure. Integrator B
+sat at the floor there (carrier_b -11.0 and -11.5 UT) and its k pair pulled RK down
+(k_shift 5.4 and 5.7 UT). Node A's dc balance is I(IN side) = m_A x 5 units, where
+I(IN side) is the conveyor's dc plus 6 units less the B-to-A gyrator and the damping, so
+the B-to-A gyrator carries about 2.4 units - 5 units x (m_A - 1). That current vanishes
+near m_A = 1.48, and above it no operating point keeps B in its range. Op runs of the same
+extraction with the samples' own headers put m_A at 1.63 in sample 2 and 1.52 in sample 5.
+Over seeds 1 to 30 the halo-stack ratios spread by 22 % (A) and 23 % (B) at one sigma, and
+26 of the 30 samples had a carrier outside its window. Sample 27 (m_A = 0.90, carrier_b
+-1.12 UT) was live, but the op of its search deck failed at one code, as in review case V5.
+
+The bottoms of each mirror are now series stacks of four 1u/10u units, 40 um2 a side,
+placed unit by unit in A B B A B A A B order between end dummies. A long NMOS carries the
+mirror current at 1 to 2 UT of V_GS at ff and 70 C, so no stacked diode can give it 5 UT
+of drain. The follower XT5F hangs the common gate DG below the input node DM instead, and
+the input cascode XT5C, a diode, sets DL. DL and DO then sit above DG by the follower's
+V_GS less the cascode's. XT5N loads the follower with about six times the mirror current,
+so both terms follow that current, and the bottoms keep 5.15 to 15.9 UT at every corner and
+at codes 0, 16 and 31. This adds a loop (DM, XT5F, DG, the input stack, DL, XT5C) with
+the channel delay of the stack inside it. With 1u/20u units the loop had 20 degrees of
+phase margin on the schematic at tt, so the units are 1u/10u.
+
+The runs below are on commit 30d7b51 with the extracted core. Our own op runs use the op
+bench's deck with the kit's mismatch libraries and ``.option seed=N``, as the trim bench's
+sample headers do, so sample N there is seed N here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Run
+     - Result
+   * - ``signoff sim signoff/wailog.toml op``, three corners
+     - carrier_a -1.533 to -1.517 UT, carrier_b -1.404 to -1.360 UT. The least mirror
+       margins are 6.2 UT (DL of B, fast_hot) and 10.0 UT (output cascode of A, slow_cold).
+   * - Own op runs, codes 0, 16 and 31, three corners
+     - All converge. Least margins 5.15 UT (DL of B, fast_hot, code 0) and 9.0 UT (output
+       cascode of A, slow_cold, code 31).
+   * - Own op runs at tt, seeds 1 to 30
+     - Ratio spread 1.7 % (A) and 2.0 % (B) at one sigma. carrier_b falls 0.02 to 0.03 UT
+       under its window in samples 7, 11 and 16, and in none with the mirrors' own mismatch
+       switched off (mm_ok=0).
+   * - ``signoff sim signoff/wailog.toml trim --corner tt --samples 30 -j 2 --out build/sim_trim_mm``
+     - Nominal: 1.01 % error, Q 2.14. Samples: 29 give at most 1.16 % error, trim_below at
+       least 27.7 % and trim_above at least 33.6 %. Sample 6 gives no figure, because the op
+       of its search deck fails at code 31.
+   * - trim at slow_cold and fast_hot
+     - 0.41 % and 1.17 % error, Q 2.13 and 1.86.
+   * - stability at tt
+     - Mirror loops 71 degrees (A) and 75 degrees (B), least of all loops 59.6 degrees.
+   * - thd at fast_hot, codes 0, 16 and 31
+     - 0.98 %, 0.77 % and 0.79 %, against 1.02 %, 0.68 % and 0.66 % with the halo stacks.
+   * - thd at slow_cold, codes 0, 16 and 31
+     - 0.28 % and 0.42 % at codes 0 and 16. At code 31 the transient stops at 0.46 us with
+       "timestep too small" at node iin. The same deck runs on the schematic (0.24 %).
+   * - idd and startup at tt
+     - 0.331 uA (0.288 uA before, the followers draw the rest). Start-up 4.1 ms, all seven
+       cases judged.
+   * - ``signoff run signoff/resonator.toml``
+     - SIGNOFF PASS, core_q 1.93 to 2.14. ``make lvs-kit`` matches.
+
+The op failure of sample 6 is the fragility of review case V5. Any of four small size
+changes of the mirror (XT5N at 1u/3u or 1u/10u, the cascodes at 1u/1u, XT5F at 0.3u/5u)
+makes that point converge, and a grid of 210 op points at tt (seeds 1 to 30, seven codes)
+has it as its only failure. At slow_cold two of 300 op points (seeds 1 to 30, ten codes)
+fail, and the trim bench's slow_cold samples 19 and 29 give no figure for that reason. The fast_hot THD
+rises because Q there rises from 1.82 to 1.85 on the schematic. At ff and 70 C the halo
+stacks had an incremental gain 0.4 % (A) and 1.3 % (B) under their ratio, which damped the
+resonator a little, and the new mirror is closer to linear. The mirror's own phase lag at 1 kHz is
+0.0025 rad (A) and 0.0048 rad (B) on the schematic at tt, against 0.0015 and 0.0042 for
+the halo stacks.
+
 Drift at ff from the level shifter's diode
 ------------------------------------------
 The first full run on the extracted core gave a drift of 5.9 % at fast_hot. Three terms
