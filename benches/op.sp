@@ -53,7 +53,7 @@ let margins[20] = (v(xdut.xcore.innb) - v(xdut.xcore.fab))/ut    ; fold A to B, 
 let margins[21] = (v(xdut.xcore.fab))/ut    ; fold A to B, bottoms
 let margins[22] = (v(xdut.nodea) - v(xdut.xcore.fba))/ut    ; fold B to A, cascode
 let margins[23] = (v(xdut.xcore.fba))/ut    ; fold B to A, bottoms
-let margins[24] = (v(xdut.xcore.xa_dl))/ut    ; discharge mirror A, both stacks (DO sits above DL)
+let margins[24] = (v(xdut.xcore.xa_dl))/ut    ; discharge mirror A, both stacks (DO runs above DL at fast_hot)
 let margins[25] = (v(xdut.xcore.xb_dl))/ut    ; discharge mirror B, both stacks
 let margins[26] = (v(xdut.xcore.xa_cap) - v(xdut.xcore.xa_do))/ut    ; discharge mirror A, output cascode
 let margins[27] = (v(xdut.xcore.xb_cap) - v(xdut.xcore.xb_do))/ut    ; discharge mirror B, output cascode

@@ -376,8 +376,9 @@ sample headers do, so sample N there is seed N here.
        of its search deck fails at code 31.
    * - trim at slow_cold and fast_hot
      - 0.41 % and 1.17 % error, Q 2.13 and 1.86.
-   * - stability at tt
-     - Mirror loops 71 degrees (A) and 75 degrees (B), least of all loops 59.6 degrees.
+   * - stability at the three corners
+     - Mirror loops at least 70.8 degrees (A) and 74.1 degrees (B). The least of all loops
+       is 59.6, 59.4 and 60.8 degrees at tt, slow_cold and fast_hot.
    * - thd at fast_hot, codes 0, 16 and 31
      - 0.98 %, 0.77 % and 0.79 %, against 1.02 %, 0.68 % and 0.66 % with the halo stacks.
    * - thd at slow_cold, codes 0, 16 and 31
