@@ -215,7 +215,9 @@ drain voltage is the V_SG of its shunt XK3 less about 6 UT, and at ff and 70 C t
 leaves 3.9 UT. A weaker XK3 (0.5u/12u) gave XK2 5.4 UT but could not carry the
 capacitor-side currents of both integrators at code 31, where THD rose to 82 %, so XK3 is
 1u/10u and the miss stays open in signoff/pending together with the same miss at
-fast_hot. The MIM capacitance does not enter the dc solution: the op and trim DAC
+fast_hot. After these runs XK3 took its gate from FK through the follower XKF (failure
+notes). Our op runs on the schematic at ff, 1.08 V and 70 C then give XK2 6.5 UT and the
+k sinks' cascode 5.4 UT at code 16; the crossing runs were not repeated. The MIM capacitance does not enter the dc solution: the op and trim DAC
 figures at cap wcs and cap bcs equal those of tt, and only the centre frequency moves.
 The trim DAC holds its span at 2.107 to 2.108 (59/28 is 2.107) and stays monotonic at
 every crossing.

@@ -517,7 +517,9 @@ two devices. Note that this review ran after the changes were built, not before.
      - minor
      - The device choices that broke it were removed, and the set converges at ten
        corners and crossings on codes 0, 16 and 31. A ramp-then-nodeset start was not
-       built.
+       built. The full run on af45372 still loses one mismatch sample to it (sample 15,
+       op at code 0), and the late-bias start-up case at fast_hot stops with "timestep
+       too small" at node iin. Open, so those rows stay in signoff/pending.
      - Every row; the crossing runs.
 
 The reviewer found sound: the NRL level (5.8 UT at ff and 70 C, 20 to 22 UT at ss and

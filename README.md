@@ -56,7 +56,7 @@ whose halo implants give them about 130 mV of V_GS there.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wailog.toml` on commit db8505d
+Every figure below comes from `signoff run signoff/wailog.toml` on commit af45372
 (2026-12-21). The resonator core is simulated from the C-only extraction of its drawn
 layout, and the other blocks from their schematics with estimated wire loads between
 them. The model does not exist yet. Rows that are missed stand in `signoff/pending` with
@@ -64,46 +64,48 @@ their reasons.
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
-| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.24 dB | tt | | | met |
-| main | >= 10 dB | 13.04 dB | fast_hot | 13.04 dB | 18.27 dB | met |
-| fc_trimmed | <= 3 % | 0.77 % | tt | 0.52 % | 0.77 % | met |
-| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.12 % | 27 samples | | | open: samples 2, 5 and 27 give no figure |
-| fc_untrimmed, code 16 | reported | | | 963 Hz | 1232 Hz | reported |
-| trim_below | >= 8 % | 18.9 % | fast_hot | 18.9 % | 38.6 % | met |
-| trim_below_mismatch | >= 8 % | 14.1 % | 27 samples | | | open: three samples give no figure |
-| trim_above | >= 8 % | 28.9 % | slow_cold | 28.9 % | 62.8 % | met |
-| trim_above_mismatch | >= 8 % | 28.2 % | 27 samples | | | open: three samples give no figure |
-| q_trimmed | 1.7 to 2.3 | 1.82 | fast_hot | 1.82 | 2.14 | met |
-| thd | <= 1 % | 0.68 % | fast_hot | 0.27 % | 0.68 % | met |
-| dr | >= 40 dB | 36.3 dB | slow_cold | 36.3 dB | 37.1 dB | open |
-| idd | <= 0.5 uA | 0.288 uA | tt | | | met |
-| drift | <= 5 % | 3.37 % | fast_hot | 0.14 % | 3.37 % | met |
-| stability | >= 45 deg | 57.4 deg | slow_cold | 57.4 deg | 58.7 deg | met |
-| startup | <= 20 ms | | | | | open: two cases do not settle at fast_hot |
+| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.37 dB | tt | | | met |
+| main | >= 10 dB | 13.69 dB | fast_hot | 13.69 dB | 18.55 dB | met |
+| fc_trimmed | <= 3 % | 0.58 % | fast_hot | 0.13 % | 0.58 % | met |
+| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.28 % | 29 samples | | | open: sample 15 gives no figure |
+| fc_untrimmed, code 16 | reported | | | 940 Hz | 1203 Hz | reported |
+| trim_below | >= 8 % | 21.7 % | fast_hot | 21.7 % | 40.0 % | met |
+| trim_below_mismatch | >= 8 % | 27.0 % | 29 samples | | | open: sample 15 gives no figure |
+| trim_above | >= 8 % | 25.6 % | slow_cold | 25.6 % | 59.4 % | met |
+| trim_above_mismatch | >= 8 % | 29.8 % | 29 samples | | | open: sample 15 gives no figure |
+| q_trimmed | 1.7 to 2.3 | 1.85 | fast_hot | 1.85 | 2.14 | met |
+| thd | <= 1 % | 0.37 % | slow_cold | 0.33 % | 0.37 % | met |
+| dr | >= 40 dB | 37.5 dB | slow_cold | 37.5 dB | 38.0 dB | open |
+| idd | <= 0.5 uA | 0.334 uA | tt | | | met |
+| drift | <= 5 % | 1.86 % | fast_hot | 0.16 % | 1.86 % | met, and the 2 % stretch goal too |
+| stability | >= 45 deg | 59.7 deg | slow_cold | 59.7 deg | 60.1 deg | met |
+| startup | <= 20 ms | | | 3.97 ms | 5.80 ms | open: fast_hot gives no figure |
 | model_fc | <= 2 % | | | | | not built |
 
 At fast_hot the starts from 3VDD/4 and VDD do not settle, because the high clamp
-latches half on (doc/failures.rst, review case V2). Three of the thirty mismatch samples
-give a response that peaks at the lower edge of the trim search's sweep, so the search
-refuses them; the cause is not analysed yet.
+latches half on (review case V2), and the late-bias case stops early with "timestep too
+small". Mismatch sample 15 gives no figure because the operating point of its search deck
+at code 0 does not converge (review case V5). The other 29 samples meet all three
+mismatch rows with wide margins.
 
 The rows of our own hold the operating point that every figure assumes:
 
 | row | limit | least | greatest | status |
 |---|---|---|---|---|
-| carrier_a | -1.686 to -1.322 UT | -1.524 UT | -1.517 UT | met |
-| carrier_b | -1.504 to -1.140 UT | -1.423 UT | -1.356 UT | met |
+| carrier_a | -1.686 to -1.322 UT | -1.532 UT | -1.517 UT | met |
+| carrier_b | -1.504 to -1.140 UT | -1.405 UT | -1.360 UT | met |
 | input_level (V_X) | 0.35 to 0.75 V | 0.452 V | 0.637 V | met |
 | preamp_dc | <= 412 pA | 48 pA | 137 pA | met |
-| output_dc | <= 2.06 nA | 0.009 nA | 0.472 nA | met |
-| saturation | >= 5 UT | 3.97 UT | 7.14 UT | open: XK2 of the k reference at fast_hot |
+| output_dc | <= 2.06 nA | 0.002 nA | 0.393 nA | met |
+| saturation | >= 5 UT | 5.35 UT | 7.14 UT | met |
 | dac_monotonic | 1 | 1 | 1 | met |
 | dac_span | 2.065 to 2.149 | 2.107 | 2.108 | met |
 
-`signoff run signoff/resonator.toml` on the same commit signs off the drawn core: zero
-DRC errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of 2.14
-at tt, 2.11 at slow_cold and 1.90 at fast_hot, and the planted layout fault caught. The
-core measures 297 um x 359 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
+`signoff run signoff/resonator.toml` on commit c9e201f, whose circuit and layout are
+those of af45372, signs off the drawn core: zero DRC errors in the kit's KLayout deck, an
+LVS match, a C-only extraction, core_q of 2.15 at tt, 2.12 at slow_cold and 1.93 at
+fast_hot, and the planted layout fault caught. The
+core measures 295 um x 394 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
 
 ## Commands
 
