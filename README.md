@@ -19,9 +19,10 @@ w0 = I_G/(k C UT) and the quality factor is I_G/I_Q, a count of identical units.
 At ff and 70 C an lv NMOS carries a nanoampere unit at about 1.5 UT of V_GS, so no NMOS
 diode alone can hold a cascoded device in saturation there. The copies of I_T take the
 drain voltage of their bottom units from the V_SG of a PMOS level shifter in the I_T
-reference, the gyrator's folds are folded cascodes whose bottom units are such copies,
-and the integrators' discharge mirrors use series stacks of minimum-length devices,
-whose halo implants give them about 130 mV of V_GS there.
+reference, and the gyrator's folds are folded cascodes whose bottom units are such
+copies. The integrators' discharge mirrors use long stacked bottoms whose common gate a
+source follower hangs below the input node, and the k reference drives its shunt through
+a PMOS follower, so that XK2 keeps its drain voltage at fast_hot.
 
 ## Block diagram
 
