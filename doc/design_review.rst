@@ -516,10 +516,10 @@ two devices. Note that this review ran after the changes were built, not before.
        or a crossing may not converge, and a check that cannot run fails.
      - minor
      - The device choices that broke it were removed, and the set converges at ten
-       corners and crossings on codes 0, 16 and 31. A ramp-then-nodeset start was not
-       built. The full run on af45372 still loses one mismatch sample to it (sample 15,
-       op at code 0), and the late-bias start-up case at fast_hot stops with "timestep
-       too small" at node iin. Open, so those rows stay in signoff/pending.
+       corners and crossings on codes 0, 16 and 31. The full run on af45372 still lost
+       mismatch sample 15 at code 0. The trim bench now starts every deck from nodesets
+       of the op at code 16, and all 30 samples give their figures. The other decks start
+       from ngspice's own guess, and each checks the live operating point.
      - Every row; the crossing runs.
 
 The reviewer found sound: the NRL level (5.8 UT at ff and 70 C, 20 to 22 UT at ss and

@@ -463,3 +463,19 @@ at mid-rail and HR pulled low by XH9, XH8 conducts backwards from HD into HR and
 comparator tripped. Removing XH9 let XH8 restore the pull-up, but then A parked at the
 floor at tt. The clamp stays as it is in this cut, the start-up row stays open at
 fast_hot, and review case V2 describes the fix that is still to be built.
+
+Mismatch sample 15 lost at code 0
+---------------------------------
+In the full run on af45372 the trim bench gave no figure for mismatch sample 15 at tt. Its
+op at code 0 failed through Newton, gmin and source stepping, and ngspice's 10 us
+transient op stopped with "timestep too small" at node iin with every node NaN. The point
+exists: a dc sweep of the TRIM4 driver from code 16 to code 0 reaches it, and the op
+from scratch converges with TRIM4 at 0.3 V instead of 0 V, which leaves the DAC's
+currents unchanged. A longer transient op (30 ms) found it on the extracted core but
+stopped on the schematic unless backward Euler was used, which the tran benches cannot
+take. The trim bench therefore runs one op at code 16 first and starts every deck of the
+session from its node voltages as nodesets. All codes then converge, and the same start
+for every code keeps the sweep of a code the same in any session. With it, sample 15
+gives 0.98 % after trim, 33.7 % below and 38.3 % above, and the 30 samples at tt give
+at most 1.28 %, at least 27.0 % and at least 29.8 % (``signoff sim signoff/wailog.toml
+trim --corner tt --samples 30`` on e6810b6 with the change).

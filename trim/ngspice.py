@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from analysis.loopgain import LoopGainError, read_raw
+from analysis.stability import nodeset_lines
 from trim.procedure import read_sweep
 
 SWEEP = "ac dec 800 300 3500"
@@ -60,7 +62,7 @@ def header_temperature() -> float | None:
 
 # DECK
 
-def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str]) -> str:
+def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str], extra=()) -> str:
     lines = [
         f"* {title}",
         f".include {files.header}",
@@ -68,6 +70,7 @@ def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str]) 
         f".include {files.ip_dir / 'wailog_channel.spice'}",
         f".param code={code} ipk=0 fsig=1k",
         f".include {files.fixture}",
+        *extra,
         ".control",
         "set num_threads=1",
         *commands,
@@ -81,6 +84,44 @@ def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str]) 
 def sweep_commands(output: str, temperature=None) -> list[str]:
     commands = [] if temperature is None else [f"option temp={temperature:g}"]
     return commands + [SWEEP, f"wrdata {output} mag(i(Vmeas))"]
+
+
+def start_commands(output: str, temperature=None) -> list[str]:
+    commands = [] if temperature is None else [f"option temp={temperature:g}"]
+    return commands + ["set filetype=ascii", "op", f"write {output} all"]
+
+
+# START POINT
+# Every deck starts Newton from the operating point at code 16, whatever its own code, so a
+# code gives the same sweep in any session. From ngspice's own start, the op at code 0 of
+# mismatch sample 15 failed at tt, although a dc sweep of the trim pin reaches the same point
+# from code 16 (review case V5).
+START_CODE = 16
+
+
+def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path:
+    code = START_CODE
+    raw = files.run_dir / f"{name}_start.raw"
+    raw.unlink(missing_ok=True)
+    deck_path = files.run_dir / f"{name}_start.sp"
+    deck_path.write_text(channel_deck(files, f"wailog {name} start", code, start_commands(raw.name, temperature)))
+
+    log_path = files.run_dir / f"{name}_start.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=files.run_dir, env=ngspice_environment(),
+                                stdout=log, stderr=subprocess.STDOUT, text=True)
+    problems = [line.strip() for line in log_path.read_text().splitlines() if ERROR_PATTERN.search(line)]
+    if result.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit code {result.returncode}"
+        raise SimulationError(f"the start op at code {code} failed: {reason} (see {log_path})")
+
+    try:
+        vectors = read_raw(raw)
+    except LoopGainError as error:
+        raise SimulationError(f"the start op at code {code}: {error}") from None
+    nodesets = files.run_dir / f"{name}_start.inc"
+    nodesets.write_text(nodeset_lines(vectors))
+    return nodesets
 
 
 # SESSION
@@ -97,10 +138,12 @@ class ChannelSession:
 
         files.run_dir.mkdir(parents=True, exist_ok=True)
         prepare_run_dir(files.run_dir)
+        nodesets = write_start_nodesets(files, name, temperature)
         output = self.output_name(code, temperature)
         (files.run_dir / output).unlink(missing_ok=True)
         deck_path = files.run_dir / f"{name}.sp"
-        deck_path.write_text(channel_deck(files, f"wailog {name}", code, sweep_commands(output, temperature)))
+        deck_path.write_text(channel_deck(files, f"wailog {name}", code, sweep_commands(output, temperature),
+                                          [f".include {nodesets.name}"]))
 
         self.log = open(files.run_dir / f"{name}.log", "w")
         try:
