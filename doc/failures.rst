@@ -471,9 +471,8 @@ op at code 0 failed through Newton, gmin and source stepping, and ngspice's 10 u
 transient op stopped with "timestep too small" at node iin with every node NaN. The point
 exists: a dc sweep of the TRIM4 driver from code 16 to code 0 reaches it, and the op
 from scratch converges with TRIM4 at 0.3 V instead of 0 V, which leaves the DAC's
-currents unchanged. A longer transient op (30 ms) found it on the extracted core but
-stopped on the schematic unless backward Euler was used, which the tran benches cannot
-take. The trim bench therefore runs one op at code 16 first and starts every deck of the
+currents unchanged. A 30 ms transient op with backward Euler stopped in the same way.
+The trim bench therefore runs one op at code 16 first and starts every deck of the
 session from its node voltages as nodesets. All codes then converge, and the same start
 for every code keeps the sweep of a code the same in any session. With it, sample 15
 gives 0.98 % after trim, 33.7 % below and 38.3 % above, and the 30 samples at tt give
