@@ -107,7 +107,7 @@ XR3 R0 FR VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    
 * from FK itself. XNK2C is a diode at FK and XNK1C copies its level onto the eight units,
 * so the bottom units of both sides sit at the same drain voltage at every corner.
 XK1 VK VK R0 VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XNK1C VK FK NK1L VSS sg13_lv_nmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; eight units wide, short, small gate on FK
+XNK1C VK FK NK1L VSS sg13_lv_nmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; eight units at 2.7 times the unit density, 5 UT across it at ff 1.08 V 70 C code 0
 XNK11 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK12 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK13 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -117,7 +117,7 @@ XNK16 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68
 XNK17 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNK18 NK1L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XK2 FK VK RK VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XNK2C FK FK NK2L VSS sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; one unit at the density of XNK1C
+XNK2C FK FK NK2L VSS sg13_lv_nmos w=0.375u l=2u as=0.1275p ad=0.1275p ps=1.43u pd=1.43u    ; one unit at the density of XNK1C
 XNK21 NK2L NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XKF VSS FK GK GK sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u    ; well at its source, 0.08 to 0.25 V of shift
 XKB GK VB VDD VDD sg13_lv_pmos w=2u l=16u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; one unit from the R0 diode's gate

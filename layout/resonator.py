@@ -89,7 +89,7 @@ XNR2C4    nmos  1u    20u   1   FR     IT     NR2L4  VSS
 XNR24     nmos  1u    20u   1   NR2L4  NB     VSS    VSS
 XR3       pmos  1u    8u    1   R0     FR     VDD    VDD
 XK1       pmos  20u   2u    1   VK     VK     R0     VDD
-XNK1C     nmos  8u    2u    1   VK     FK     NK1L   VSS
+XNK1C     nmos  3u    2u    1   VK     FK     NK1L   VSS
 XNK11     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XNK12     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XNK13     nmos  1u    20u   1   NK1L   NB     VSS    VSS
@@ -99,7 +99,7 @@ XNK16     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XNK17     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XNK18     nmos  1u    20u   1   NK1L   NB     VSS    VSS
 XK2       pmos  20u   2u    1   FK     VK     RK     VDD
-XNK2C     nmos  1u    2u    1   FK     FK     NK2L   VSS
+XNK2C     nmos  0.375u 2u    1   FK     FK     NK2L   VSS
 XNK21     nmos  1u    20u   1   NK2L   NB     VSS    VSS
 XKF       pmos  8u    2u    1   VSS    FK     GK     GK
 XKB       pmos  2u    16u   1   GK     VB     VDD    VDD
@@ -197,8 +197,8 @@ def integrator_row(instance):
 
 
 ROWS = [
-    ("nmos", "XNK1C XNK11 XNK12 XNK13 XNK14 XNK2C+XNK21 XNK15 XNK16 XNK17 XNK18",
-     "VK FK NK1L NB"),
+    ("nmos", "XNK1C XNK11 XNK12 XNK13 XNK14 XNK2C XNK21 XNK15 XNK16 XNK17 XNK18",
+     "VK FK NK1L NK2L NB"),
     ("nmos", "XNR2C1+XNR21",
      "FR IT NB"),
     ("nmos", "XNR2C2+XNR22 XNR2C3+XNR23 XNR2C4+XNR24 XNR1C1+XNR11 XNR1C2+XNR12",
