@@ -42,6 +42,8 @@ CROSSINGS = (
     Crossing("ff_1v08", "fast_hot", {"vdd": 1.08}, ("op", "trim_dac", "thd")),
     Crossing("tt_cap_wcs", "tt", {"cap": "wcs"}, ("op", "trim_dac", "thd")),
     Crossing("tt_cap_bcs", "tt", {"cap": "bcs"}, ("op", "trim_dac", "thd")),
+    Crossing("ff_1v08_code0", "fast_hot", {"vdd": 1.08}, ("op",), code=0),
+    Crossing("ff_1v08_code31", "fast_hot", {"vdd": 1.08}, ("op",), code=31),
     Crossing("tt_code0", "tt", {}, ("thd",), code=0),
     Crossing("tt_code31", "tt", {}, ("thd",), code=31),
 )
