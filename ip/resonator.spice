@@ -97,7 +97,7 @@ XNR2C3 FR IT NR2L3 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XNR23 NR2L3 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR2C4 FR IT NR2L4 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR24 NR2L4 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR3 R0 FR VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps XR2 saturated
+XR3 R0 FR VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; weak shunt, wide enough to stay near weak inversion at ss and 0 C
 
 * K REFERENCE
 * RK = R0 - UT ln 8 sets k: one PMOS unit at R0 carries 8 NMOS units, one at RK carries 1.

@@ -87,7 +87,7 @@ XNR2C3    nmos  1u    20u   1   FR     IT     NR2L3  VSS
 XNR23     nmos  1u    20u   1   NR2L3  NB     VSS    VSS
 XNR2C4    nmos  1u    20u   1   FR     IT     NR2L4  VSS
 XNR24     nmos  1u    20u   1   NR2L4  NB     VSS    VSS
-XR3       pmos  1u    8u    1   R0     FR     VDD    VDD
+XR3       pmos  2u    8u    1   R0     FR     VDD    VDD
 XK1       pmos  20u   2u    1   VK     VK     R0     VDD
 XNK1C     nmos  3u    2u    1   VK     FK     NK1L   VSS
 XNK11     nmos  1u    20u   1   NK1L   NB     VSS    VSS
