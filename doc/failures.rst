@@ -487,12 +487,12 @@ on the extracted core (op deck with ``print margins``, at tt, slow_cold, fast_ho
 
 - XNK1C, the cascode of the k sinks at VK, had 4.3 UT at ff, 1.08 V, 70 C and code 0. It
   carried eight units at eight times the unit width, so its source sat close to FK. At
-  3u/2u, with XNK2C at 0.375u/2u for the same density, it keeps 5.9 UT there, and the
-  bottoms keep 6.8 UT or more at slow_cold code 31.
+  3u/2u, with XNK2C at 0.375u/2u for the same density, it keeps 5.9 UT there on the
+  schematic, and the bottoms keep 6.8 UT or more at slow_cold code 31.
 - XNR2C, the cascode of the R0 reference copy, had 4.6 UT at slow_cold code 31. Its drain
   FR hangs one V_SG of the shunt XR3 under VDD, and the 1u/8u shunt ran near strong
-  inversion at ss and 0 C. At 2u/8u it keeps 6.0 UT there, and XR2 keeps 5.6 UT at ff and
-  code 0. The least loop phase margin is then 59.7 degrees at slow_cold and 58.4 degrees
+  inversion at ss and 0 C. At 2u/8u it keeps 6.0 UT there on the schematic, and XR2
+  keeps 5.6 UT at ff and code 0. The least loop phase margin is then 59.7 degrees at slow_cold and 58.4 degrees
   at fast_hot (``signoff sim signoff/wailog.toml stability`` on 8c46018).
 - The flipped followers of the integrators miss at both ends: XT8 (FL) has 4.0 UT and XT7
   of B 5.0 UT at ff, 1.08 V, 70 C and code 0, and XT8C has 4.8 UT at slow_cold code 31.
