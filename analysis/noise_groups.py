@@ -7,7 +7,7 @@ GROUPS = (
     ("follower", r"\.x[ab]\.xt[789]$"),
     ("capacitor_side", r"\.x[ab]\.xt[2456]c?$"),
     ("compressors", r"\.x[ab]\.xt[13]$"),
-    ("clamps", r"\.x[ab]\.x[hl]\d$"),
+    ("clamps", r"\.x[ab]\.x[hl]\d\w*$"),
     ("references", r"xcore\.(xr\d|xk\d|xk2[a-d]|xnr[12]c?\d+|xnk[12]c?\d+)$"),
     ("pseudo_conductances", r"(xcore\.(xg|xpg)|xout\.xgo)"),
     ("folds", r"xcore\.xf"),

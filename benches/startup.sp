@@ -5,6 +5,11 @@ Wailog start-up bench: settling from parked capacitors, a supply ramp and a late
 .param vcap=0
 .ic v(xdut.xcore.xa_cap)={vcap} v(xdut.xcore.xb_cap)={vcap}
 
+* Backward Euler. The second-order Gear predictor overshoots where a high clamp switches,
+* the PSP devices return NaN, and ngspice stops with "timestep too small". At a 1 us step
+* it damps the resonator by about 2 % of amplitude a cycle, against 80 % from Q = 2.
+.option maxord=1
+
 .control
 set num_threads=1
 

@@ -42,22 +42,35 @@ XT8 FL NB VSS VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps F low, T7 10 UT into saturation
 
 * START-UP CLAMPS
-* The high clamp compares one G* unit reading OUT (I_T/8 at the operating point of A)
-* with a copy of I_T, so it trips about 2 UT above the operating point, clear of the
-* +0.5 UT signal peak. Once tripped, HL steals the I_T copy and only the long XH7 is
-* left as reference, so the clamp holds until OUT is back near the operating point. A
-* clamp that lets go higher leaves B parked where A is driven to the floor and its k pair
-* pulls RK down, and B then creeps back over 10 to 20 ms. The pull-up stays PMOS because
-* the lv NMOS leaks 0.65 nA at zero gate voltage at fast_hot.
-XH1 HS VG OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u         ; one G* unit
-XH2 HS HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XH3 HD HS VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XH4 HR VB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; copy of I_T, trip level
-XH8 HD HL HR VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; opens once HR is pulled low
-XH9 HR HL VSS VSS sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; long, leaks little into HR
-XH7 HD VB VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; release level
-XH5 HL HD CAP VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; switch
-XH6 HL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; limits the discharge to I_T/8
+* The high clamp sinks the current of one G* unit reading OUT at HS, against copies of
+* I_T/8. It trips at 5 to 9 units, about 2 UT above the operating point, and lets go at
+* 4/3 of a unit, 0.2 to 0.3 UT above the operating point of A and under 0.2 UT above that
+* of B. A clamp on A must let go above A's operating point, because B's own balance holds
+* A there while the clamp discharges it, and the two would latch. B must let go below
+* about +0.45 UT, or A stays at the floor and B creeps back for milliseconds.
+* HS swings from VSS to OUT, so every gate on it is small: a thin-oxide gate of 20 um2
+* draws several nA at 1 V. The gates on NB are kept small too, because their channel
+* charge follows HS and carries the signal into every copy of I_T.
+XH1 HS VG OUT VDD sg13_lv_pmos w=20u l=2u as=6.8p ad=6.8p ps=40.68u pd=40.68u          ; one G* unit, as the gyrator's
+XH2C HS NC HC VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; short, so little channel charge kicks IT when HS falls
+XH2 HC NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; release sink, one unit
+XH3_0 HC NB H3S1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; and three units in series, a third
+XH3_1 H3S1 NB H3S2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XH3_2 H3S2 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XH4 HT NB VSS VSS sg13_lv_nmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; trip sink, 4 to 7 units, need not be exact
+XH8 HS HD HT VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u       ; adds the trip sink while HD is high
+XH9 VDD HS HT VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u      ; feeds it once HS is high, holds XH8 off
+
+* HD falls only when HS is high and the NMOS copies are live. A PMOS copy of I_T from VB
+* holds HD at VDD until about twice its current in NMOS units pulls it down. Without it,
+* gmin stepping, which weakens NB before VG, found the clamps tripped and latched and
+* did not reach the operating point at 0 C.
+XH7P HD HS VDD VDD sg13_lv_pmos w=0.15u l=20u as=0.051p ad=0.051p ps=0.98u pd=0.98u    ; HD falls once HS is within 0.35 to 0.5 V of VDD, above the sinks' knee
+XH10 HD VB VDD VDD sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; half of XR1, about 4 units
+XH7A HD HS H7 VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u      ; no current while HS is low
+XH7N H7 NB VSS VSS sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 10 to 15 units, at least twice XH10
+XH5 HL HD CAP VDD sg13_lv_pmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; switch, off by VDD - V(CAP) while HD is high
+XH6 HL NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u          ; limits the discharge to about one unit
 
 * The low clamp charges the capacitor from R0 once OUT falls about a threshold below R0.
 * At the operating point it leaks about 30 fA at tt.

@@ -154,12 +154,18 @@ XT8C      nmos  3u    20u   1   F      NC     FL     VSS
 XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
 XT9       pmos  1u    8u    1   OUT    F      VDD    VDD
 XH1       pmos  20u   2u    1   HS     VG     OUT    VDD
-XH2       nmos  0.5u  10u   1   HS     HS     VSS    VSS
-XH3       nmos  0.5u  10u   1   HD     HS     VSS    VSS
-XH4       pmos  2u    2u    1   HR     VB     VDD    VDD
-XH8       pmos  0.5u  0.5u  1   HD     HL     HR     VDD
-XH9       nmos  0.5u  10u   1   HR     HL     VSS    VSS
-XH7       pmos  2u    8u    1   HD     VB     VDD    VDD
+XH2C      nmos  0.5u  2u    1   HS     NC     HC     VSS
+XH2       nmos  1u    20u   1   HC     NB     VSS    VSS
+XH3_0     nmos  1u    20u   1   HC     NB     H3S1   VSS
+XH3_1     nmos  1u    20u   1   H3S1   NB     H3S2   VSS
+XH3_2     nmos  1u    20u   1   H3S2   NB     VSS    VSS
+XH4       nmos  2u    4u    1   HT     NB     VSS    VSS
+XH8       nmos  0.15u 1u    1   HS     HD     HT     VSS
+XH9       nmos  0.15u 1u    1   VDD    HS     HT     VSS
+XH7P      pmos  0.15u 20u   1   HD     HS     VDD    VDD
+XH10      pmos  2u    4u    1   HD     VB     VDD    VDD
+XH7A      nmos  0.15u 1u    1   HD     HS     H7     VSS
+XH7N      nmos  4u    4u    1   H7     NB     VSS    VSS
 XH5       pmos  0.5u  2u    1   HL     HD     CAP    VDD
 XH6       nmos  1u    20u   1   HL     NB     VSS    VSS
 XL1       pmos  0.15u 20u   1   CAP    OUT    R0     VDD
@@ -189,8 +195,9 @@ def mirror_row(instance):
 
 def integrator_row(instance):
     items = (f"{instance}.XT8C {instance}.XT8 "
-             f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
-    tracks = [f"{instance}.{net}" for net in "F FL HS HD HR HL".split()]
+             f"{instance}.XH2C {instance}.XH2+{instance}.XH3_0+{instance}.XH3_1+{instance}.XH3_2 "
+             f"{instance}.XH4 {instance}.XH8+{instance}.XH9 {instance}.XH7A {instance}.XH7N {instance}.XH6")
+    tracks = [f"{instance}.{net}" for net in "F FL HS HC HT HD H7 HL".split()] + ["VDD"]
     tracks[0:0] = ["IT"]
     tracks[2:2] = ["NB"]
     return ("nmos", items, " ".join(tracks))
@@ -228,10 +235,10 @@ ROWS = [
     ("pmos", "dummy XB.XT4 XB.XT3 XB.XT1 XB.XT2 dummy | dummy XA.XT4 XA.XT3 XA.XT1 XA.XT2 dummy | "
              "dummy XK1 XK2 dummy | dummy XPG1 XGAB1 XGBA1 XGQ1 XGBA2 XGAB2 XPG2 dummy",
      "VDD IN VG INNA R0 XA.DM VK INPB FK INNB RK XB.DM FAB XA.CAP OUTA FBA XB.CAP OUTB"),
-    ("pmos", "XR1 XR2 XR3 XK3 XKB | XA.XT9 XA.XH1 XA.XH4 XA.XH7 XA.XH8 XA.XH5 XA.XL1 | "
-             "XB.XT9 XB.XH1 XB.XH4 XB.XH7 XB.XH8 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS | XKF",
-     "VSS VB FR R0 FK GK RK VG XA.F XA.HS XA.HD XA.HR XA.HL XA.CAP "
-     "XB.F XB.HS XB.HD XB.HR XB.HL XB.CAP OUTA OUTB NB NRL"),
+    ("pmos", "XR1 XR2 XR3 XK3 XKB | XA.XT9 XA.XH1 XA.XH7P XA.XH10 XA.XH5 XA.XL1 | "
+             "XB.XT9 XB.XH1 XB.XH7P XB.XH10 XB.XH5 XB.XL1 | XA.XT7 | XB.XT7 | XPS | XKF",
+     "VSS VB FR R0 FK GK RK VG XA.F XA.HS XA.HD XA.HL XA.CAP "
+     "XB.F XB.HS XB.HD XB.HL XB.CAP OUTA OUTB NB NRL"),
 ]
 
 # Two rows of the capacitor array, top row first: A B B A over B A A B, with a dummy
@@ -245,8 +252,8 @@ CAPACITORS = [
 # TopMetal1, whose 1.64 um spacing needs four trunks between them. Bias trunks separate
 # the k-pair inputs, because their coupling raises the extracted Q.
 TRUNKS = ("VSS VDD XA.CAP IT NB VG R0 XB.CAP RK IN VB INNA FR INPB VK INNB FK OUTA OUTB "
-          "ICONV FAB FBA NRL XA.DM XA.HS XA.HD XA.F XA.HR XA.HL "
-          "XB.DM XB.HS XB.HD XB.F XB.HR XB.HL").split()
+          "ICONV FAB FBA NRL XA.DM XA.HS XA.HD XA.F XA.HL "
+          "XB.DM XB.HS XB.HD XB.F XB.HL").split()
 
 # PITCHES AND LAYERS
 GRID = 0.005
