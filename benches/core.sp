@@ -31,6 +31,15 @@ Xdut vdd 0 in outa outb it iconv vg nb resonator
 .control
 set num_threads=1
 
+* OPERATING POINT FROM POWER-UP
+* With the high clamps' latches, Newton and the gmin and source stepping of ngspice fail on
+* the core alone at some corners. The op is taken as the state that the core settles to from
+* power-up instead: a 30 ms transient from zero, five times the slowest start-up, in
+* backward Euler, because the second-order predictor overshoots where a clamp switches.
+* The deck runs no transient of its own, so the integration method costs no accuracy.
+option maxord=1
+optran 0 0 0 10u 30m 0
+
 * LIVE OPERATING POINT
 * The gyrator carriers against R0 in UT, within 20 % of ln(2/9) and ln(4/15) in current.
 op
