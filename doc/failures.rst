@@ -498,3 +498,88 @@ on the extracted core (op deck with ``print margins``, at tt, slow_cold, fast_ho
   of B 5.0 UT at ff, 1.08 V, 70 C and code 0, and XT8C has 4.8 UT at slow_cold code 31.
 
 ``make crossings`` now also runs the op at ff, 1.08 V, 70 C at codes 0 and 31.
+
+Operating point with the release-sink clamp
+-------------------------------------------
+The high clamp with a release sink (trip at 5 to 9 units, release at 4/3 of a unit)
+settles every start-up case at fast_hot (4.18 ms, startup bench at fast_hot on the
+extracted core of 9563eab), but the core bench finds no operating point at tt and
+slow_cold there (signoff/resonator.toml on 9563eab). Newton, both gmin steppings and source stepping fail,
+and the transient op that follows leaves both carriers 7 to 12 UT low. The channel op
+bench still converges by gmin stepping at every corner and code.
+
+We looked for the cause on the schematic core bench (the core deck of a signoff run
+folder with ip/resonator.spice and a changed integrator, run by hand with ngspice 45)
+and on a bench of the clamp alone with ideal biases, which sweeps OUT up and down. Both
+are scratch decks outside the project. The results at code 16:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - High clamp
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none
+     - converges
+     - converges
+     - converges
+   * - as on 9563eab
+     - fails
+     - fails
+     - converges
+   * - G* unit into a one-unit sink only (HS swings from VSS to OUT)
+     - not run
+     - fails
+     - not run
+   * - the same with a 1u/20u NMOS diode on HS
+     - converges
+     - converges
+     - converges
+   * - 9563eab with HS held under 0.5 V by a PMOS to VSS, XH7P removed
+     - fails
+     - converges
+     - fails
+   * - the same with the discharge switch XH5 also removed
+     - fails
+     - not run
+     - fails
+   * - 9563eab with a 1u/20u NMOS diode on HS, XH7P removed, a half-unit release sink
+       and a 1u/20u HD input
+     - converges
+     - converges
+     - converges
+   * - the same with a weaker diode (two 1u/20u in series)
+     - fails
+     - fails
+     - converges
+
+Two causes stand out:
+
+- HS must not be a bare current-comparator node that swings from VSS to OUT. Even with
+  no latch and no discharge, a G* unit into one sink loses slow_cold, and a diode on HS
+  brings it back. We think the Newton steps on that node are what fail, because the
+  path itself is smooth.
+- The latch must not flip on the way. A dc sweep of VDD with I_T held, which is what
+  source stepping does in the core bench, shows clamp B of the PMOS-held variant
+  tripping at 0.36 V of supply and letting go only at 0.66 V, because B sits about
+  2 UT above its operating point there. The sweep crosses both folds in 5 mV steps,
+  falling back on gmin stepping for one point, while source stepping stops at them.
+  Removing the discharge switch does not help, so the latch alone is enough.
+
+A strong diode on HS fixes both on the schematic, but it takes the excess current at the
+levels that the HD stage needs, and the release moves to 1.6 units at slow_cold, 1.8 at
+tt and 2.4 at fast_hot, above the +0.45 UT that B allows. A weaker diode restores the
+release (1.05 to 1.77 units) and loses tt and slow_cold again. The floor of that trade is
+set by the NMOS devices near zero gate voltage at ff and 70 C: the 1u/20u input of the
+HD stage conducts 0.6 of a unit at the operating point there, so the HD pull-up cannot be
+made smaller, and a 0.15u/20u switch on HD draws 0.7 nA through its gate at 0.64 V.
+
+The clamp stays as on 9563eab. The channel's own benches converge with it at every corner
+and at codes 0, 16 and 31, also at ff, 1.08 V and 70 C, so only the core bench needed
+another way to its operating point. It now takes the state that the core settles to from
+power-up: ngspice's transient op, run for 30 ms from zero in backward Euler with the
+homotopies skipped. That deck runs no transient of its own, so backward Euler costs it no
+accuracy. The core bench then gives core_q of 2.14, 2.12 and 1.93 at tt, slow_cold and
+fast_hot with the carriers inside their windows.
