@@ -484,15 +484,14 @@ two devices. Note that this review ran after the changes were built, not before.
        most likely at 0 C. A second dc solution would also explain the fragile operating
        point.
      - serious
-     - Open. The clamp now sinks one G* unit against copies of I_T/8, trips at 5 to 9
-       units and lets go at 4/3 of a unit, above the operating point of A, so no tripped
-       dc state exists there, and every start at fast_hot settles (4.18 ms, startup bench
-       on the extracted core of 9563eab). The core bench then
-       finds no operating point at tt and slow_cold, because HS swings from VSS to OUT
-       and the latch flips on the source-stepping path (failure notes). A diode on HS
-       restores the operating point but moves the release above what B allows at
-       fast_hot. Every operating point is still checked against the live carrier
-       windows, and the start-up bench judges the settled state of all seven cases.
+     - The clamp now sinks one G* unit against copies of I_T/8, trips at 5 to 9 units and
+       lets go at 4/3 of a unit, above the operating point of A, so no tripped dc state
+       exists there. Every start settles, in 4.49 ms at tt, 5.87 ms at slow_cold and
+       4.07 ms at fast_hot (startup bench on the extracted core). On the core alone the
+       latch defeats ngspice's source stepping at tt and slow_cold, so the core bench
+       takes its operating point from a 30 ms power-up transient (failure notes). The
+       channel's benches converge by the usual methods, and every operating point is
+       checked against the live carrier windows.
      - startup at every corner; core_q at every corner; the live checks of every deck.
    * - V3
      - The halo stacks of the discharge mirrors are small devices. In a six-seed mismatch

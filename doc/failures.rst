@@ -165,7 +165,9 @@ The clamps do little in this case. B peaks about 1.3 UT above its operating poin
 below the high clamp's trip level, and the low clamp's few hundred pA cannot lift A
 against its k pair. The case settles in 8.3 ms at tt, 7.3 ms after the bias arrives.
 The collapse of RK under a parked integrator is a property of the core, not of the
-clamps, and is left open.
+clamps, and is left open. With the release-sink high clamp (below) the case settles in
+4.49 ms at tt, 4.81 ms at slow_cold and 4.07 ms at fast_hot, where it used to stop with
+"timestep too small".
 
 Slow recovery from VDD
 ----------------------
