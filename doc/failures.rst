@@ -166,8 +166,8 @@ below the high clamp's trip level, and the low clamp's few hundred pA cannot lif
 against its k pair. The case settles in 8.3 ms at tt, 7.3 ms after the bias arrives.
 The collapse of RK under a parked integrator is a property of the core, not of the
 clamps, and is left open. With the release-sink high clamp (below) the case settles in
-4.49 ms at tt, 4.81 ms at slow_cold and 4.07 ms at fast_hot, where it used to stop with
-"timestep too small".
+4.49 ms at tt, 4.81 ms at slow_cold and 4.07 ms at fast_hot. At fast_hot it used to stop
+at 1.3 ms with "timestep too small".
 
 Slow recovery from VDD
 ----------------------
