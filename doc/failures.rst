@@ -585,3 +585,13 @@ power-up: ngspice's transient op, run for 30 ms from zero in backward Euler with
 homotopies skipped. That deck runs no transient of its own, so backward Euler costs it no
 accuracy. The core bench then gives core_q of 2.14, 2.12 and 1.93 at tt, slow_cold and
 fast_hot with the carriers inside their windows.
+
+Start-up cases that begin from the transient op
+-----------------------------------------------
+Each start-up case begins with an op that holds both capacitors at their start voltage,
+or that has no bias current yet. In the full run on 1894a90 Newton failed there for the
+start from 3VDD/4 at tt and fast_hot and for the late-bias case at tt and slow_cold, and
+ngspice took its 10 us transient op, so those transients begin from a state that is
+not a dc solution. We accept that for this bench, because a start from power-up begins
+from such a state anyway, and every case is judged by its settling to the live operating
+point found by the bench's first op. All seven cases settle at every corner.
