@@ -478,3 +478,99 @@ for every code keeps the sweep of a code the same in any session. With it, sampl
 gives 0.98 % after trim, 33.7 % below and 38.3 % above, and the 30 samples at tt give
 at most 1.28 %, at least 27.0 % and at least 29.8 % (``signoff sim signoff/wailog.toml
 trim --corner tt --samples 30`` on e6810b6 with the change).
+
+Follower margins at codes 0 and 31
+----------------------------------
+Op runs of the extracted core (main aa4b4b7) at codes 0 and 31 found the flipped follower
+short of 5 UT in three places. At ff, 1.08 V and 70 C on code 0, T7 of B had 4.98 UT
+(OUT - F) and the sink XT8 of A had 3.97 UT (FL). At slow_cold on code 31, the cascode
+XT8C of A had 4.76 UT (F - FL).
+
+F sits one V_SG of XT9 under VDD, and XT9 carries the integrator's whole output current,
+from 29 nA (B, ff and 70 C, code 0) to 96 nA (A, ss and 0 C, code 31). Over those two points
+its V_SG runs from 10 UT to 22 UT. FL sits one cascode V_GS under IT and so follows NRL,
+which runs from 5 UT to 21 UT. At ss and 0 C both levels close in on the gap between them.
+
+A weak-inversion XT9 does not help. In single-device runs at those two currents, the ratio
+of V_SG/UT between ss 0 C and ff 70 C is 2.13 for 1u/16u and 2.16 for 1u/8u, and it grows
+as the device gets wider (2.56 for 4u/2u, 3.05 for 20u/2u), because the threshold carries
+most of the spread. With FL at NRL the window needs a ratio under about 1.9, so no lv PMOS
+shunt can close it alone. On the schematic a cascode at the unit density (8u/20u, as XT8)
+put FL within 0.5 UT of NRL and left F - FL at 2.7 UT at slow_cold on code 31.
+
+The cascode now uses the narrow-width behaviour of the lv NMOS. A 0.15 um finger has a
+threshold that rises more at ss and cold than that of a wide unit, so four 0.15u/1u fingers
+put FL 0.65 UT above NRL at ff, 1.08 V and 70 C and 4.2 UT below it at ss and 0 C. The old
+3u/20u cascode gave -1.1 UT and -2.1 UT. XT9 went from 1u/8u to 1u/8.5u, which lifts T7 by
+0.15 UT at ff. We rely on the kit's corner models for the narrow-width spread and have
+nothing else to check it against.
+
+Two side issues came up:
+
+- XT9 sizes close to 1u/8.5u decide whether ngspice finds the operating point (review case
+  V5). On the extraction 1u/9u lost it at ff and 27 C on code 16, 1.1u/10u and 2u/18u at
+  ff and 0 C on code 31, and 0.9u/8u landed at slow_cold on code 31 on a state with both
+  carriers near -9.5 UT. In the one case we tried (1u/10u at ff and 0 C on code 31, on the
+  schematic) a nodeset from the 1u/9u solution converges, so the point exists. 1u/8.5u and
+  0.8u/7u converge at all 30 points listed below.
+- A single 4-finger cascode failed LVS. The row drawing routes an inner contact column only
+  when its net has more than two device terminals, and FL has two, so the middle source
+  column was left open. The cascode is therefore two 2-finger devices, XT8C_0 and XT8C_1.
+
+The own op runs below use the op bench's deck with ``print margins``, on the extracted core
+of branch follower, at tt, slow_cold, fast_hot, ff 1.08 V 70 C, ss 70 C, ss 27 C, ff 0 C,
+ff 27 C, tt 0 C and tt 70 C, each at codes 0, 16 and 31. The least margin is over those 30
+points unless a point is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Margin
+     - aa4b4b7
+     - follower
+   * - 6, follower A (OUT - F)
+     - 5.72 (ff 1.08 V, code 0)
+     - 5.88 (ff 1.08 V, code 0)
+   * - 7, follower B (OUT - F)
+     - 4.98 (ff 1.08 V, code 0)
+     - 5.14 (ff 1.08 V, code 0)
+   * - 8, follower sink A, cascode (F - FL)
+     - 4.76 (slow_cold, code 31)
+     - 6.77 (slow_cold, code 31)
+   * - 9, follower sink A (FL)
+     - 3.97 (ff 1.08 V, code 0)
+     - 5.71 (ff 1.08 V, code 0)
+   * - B's sink, F - FL and FL (not in the op bench)
+     - 5.64 and 3.98
+     - 7.69 and 5.72
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Run on the extracted core
+     - aa4b4b7
+     - follower
+   * - ``signoff sim signoff/wailog.toml thd``, tt and fast_hot
+     - 0.314 % and 0.276 %
+     - 0.319 % and 0.273 %
+   * - ``make crossings``, thd at tt, codes 0 and 31
+     - 0.192 % and 0.429 %
+     - 0.194 % and 0.427 %
+   * - ``signoff sim signoff/wailog.toml stability``, least phase margin at tt, slow_cold
+       and fast_hot
+     - 59.87, 59.66 and 58.44 degrees
+     - 59.66, 59.09 and 58.44 degrees
+   * - ``signoff sim signoff/wailog.toml idd --corner tt``
+     -
+     - 0.334 uA
+   * - ``signoff run signoff/resonator.toml``
+     -
+     - SIGNOFF PASS, core_q 1.93 to 2.14. ``make lvs-kit`` matches.
+
+The least phase margin at tt and slow_cold is that of B's follower loop at the trough, which
+lost 0.2 and 0.6 degrees to the longer XT9. At fast_hot it is the RK loop, which did not
+move. The saturation row's remaining miss is the R0 reference copy's cascode (FR - NRL,
+op bench margin 18) with 4.58 UT at slow_cold on code 31, unchanged by this work. Its
+shunt XR3 is a 1u/8u PMOS above copies at NRL, so it meets the same squeeze as F did.

@@ -36,10 +36,15 @@ XC4 CAP VSS cap_cmim w=32u l=62.5u
 
 * FOLLOWER
 * Flipped follower: T7 carries a fixed current, so OUT = CAP + V_SG7 whatever OUT sources.
+* XT9 carries the whole output current, so F falls from 10 UT under VDD at ff and 70 C to
+* 22 UT under it at ss and 0 C, while FL follows NRL up from 5 UT to 21 UT. The cascode is
+* made of 0.15 um fingers, whose threshold rises more at ss and cold than that of the wide
+* units, so FL sits 0.6 UT above NRL at ff and 70 C and 4.2 UT below it at ss and 0 C.
 XT7 F CAP OUT OUT sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; well at source, no body effect in the shift
-XT8C F NC FL VSS sg13_lv_nmos w=3u l=20u as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; denser than XT8, so FL sits below the copies and F keeps 5 UT at ss 0 C
+XT8C_0 F NC FL VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u    ; two devices, so the layout routes FL from every column
+XT8C_1 F NC FL VSS sg13_lv_nmos w=0.3u l=1u ng=2 as=0.102p ad=0.057p ps=1.96u pd=1.06u
 XT8 FL NB VSS VSS sg13_lv_nmos w=8u l=20u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; weak shunt keeps F low, T7 10 UT into saturation
+XT9 OUT F VDD VDD sg13_lv_pmos w=1u l=8.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; 1u/9u and longer lost the op at ff 0 C and 27 C
 
 * START-UP CLAMPS
 * The high clamp compares one G* unit reading OUT (I_T/8 at the operating point of A)

@@ -150,9 +150,10 @@ XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
 XC4       cmim  32u   62.5u 1   CAP    -      VSS    -
 XT7       pmos  4u    2u    1   F      CAP    OUT    OUT
-XT8C      nmos  3u    20u   1   F      NC     FL     VSS
+XT8C_0    nmos  0.3u  1u    2   F      NC     FL     VSS
+XT8C_1    nmos  0.3u  1u    2   F      NC     FL     VSS
 XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
-XT9       pmos  1u    8u    1   OUT    F      VDD    VDD
+XT9       pmos  1u    8.5u  1   OUT    F      VDD    VDD
 XH1       pmos  20u   2u    1   HS     VG     OUT    VDD
 XH2       nmos  0.5u  10u   1   HS     HS     VSS    VSS
 XH3       nmos  0.5u  10u   1   HD     HS     VSS    VSS
@@ -188,7 +189,7 @@ def mirror_row(instance):
 
 
 def integrator_row(instance):
-    items = (f"{instance}.XT8C {instance}.XT8 "
+    items = (f"{instance}.XT8C_0 {instance}.XT8C_1 {instance}.XT8 "
              f"{instance}.XH2 {instance}.XH3 {instance}.XH9 {instance}.XH6")
     tracks = [f"{instance}.{net}" for net in "F FL HS HD HR HL".split()]
     tracks[0:0] = ["IT"]
