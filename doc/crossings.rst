@@ -73,6 +73,22 @@ of each block once at those crossings. The runs stay out of CI.
      - bcs
      - typical
      - op, trim_dac, thd
+   * - ff_1v08_code0
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+     - bcs
+     - bcs
+     - op at code 0
+   * - ff_1v08_code31
+     - ff
+     - 1.08 V
+     - 70 C
+     - bcs
+     - bcs
+     - bcs
+     - op at code 31
    * - tt_code0
      - tt
      - 1.20 V
@@ -91,7 +107,7 @@ of each block once at those crossings. The runs stay out of CI.
      - thd at code 31
 
 The ss and ff crossings keep the passive models of the corner they come from. Every
-other bench runs at code 16.
+bench runs at code 16 unless its crossing names another code.
 
 How the runs are made
 ---------------------
@@ -115,11 +131,11 @@ slow_cold at 70 C.
 Results
 -------
 
-The runs were made on commit db8505d. The resonator core runs from its C-only
+The runs were made on commit daa1161. The resonator core runs from its C-only
 extraction, written by ``signoff extract``, and the other blocks from their schematics
 with estimated wire loads between them, as in sign-off. ``make crossings`` took
-4 min 37 s of wall time on two cores. All 14 runs gave their figures. One row is missed:
-the least V_DS at ff, 1.08 V and 70 C.
+3 min 47 s of wall time on two cores. All 16 runs gave their figures, and every figure
+meets its row.
 
 .. list-table:: Operating point, trim DAC and THD at code 16
    :header-rows: 1
@@ -132,16 +148,16 @@ the least V_DS at ff, 1.08 V and 70 C.
      - tt_cap_bcs
    * - carrier_a (UT)
      - -1.686 to -1.322
-     - -1.522
-     - -1.522
-     - -1.517
-     - -1.517
+     - -1.521
+     - -1.531
+     - -1.518
+     - -1.518
    * - carrier_b (UT)
      - -1.504 to -1.140
      - -1.373
-     - -1.405
-     - -1.374
-     - -1.374
+     - -1.389
+     - -1.371
+     - -1.371
    * - input_level (V)
      - 0.35 to 0.75
      - 0.554
@@ -152,18 +168,18 @@ the least V_DS at ff, 1.08 V and 70 C.
      - at most 412
      - 53.6
      - 81.0
-     - 52.1
-     - 52.1
+     - 52.0
+     - 52.0
    * - output_dc (nA)
      - at most 2.06
-     - 0.044
-     - 0.331
-     - 0.077
-     - 0.077
+     - 0.049
+     - 0.252
+     - 0.067
+     - 0.067
    * - saturation (UT)
      - at least 5
-     - 5.91
-     - 3.92 (missed)
+     - 5.90
+     - 5.75
      - 7.14
      - 7.14
    * - dac_monotonic
@@ -180,16 +196,48 @@ the least V_DS at ff, 1.08 V and 70 C.
      - 2.108
    * - thd (%)
      - at most 1
-     - 0.279
-     - 0.712
-     - 0.276
-     - 0.360
+     - 0.318
+     - 0.294
+     - 0.297
+     - 0.388
    * - centre frequency, code 16 (Hz)
      - reported
-     - 955
-     - 1190
-     - 971
-     - 1179
+     - 938
+     - 1170
+     - 960
+     - 1166
+
+.. list-table:: Operating point at ff, 1.08 V and 70 C over the trim range
+   :header-rows: 1
+
+   * - row
+     - limit
+     - code 0
+     - code 31
+   * - carrier_a (UT)
+     - -1.686 to -1.322
+     - -1.535
+     - -1.529
+   * - carrier_b (UT)
+     - -1.504 to -1.140
+     - -1.396
+     - -1.386
+   * - input_level (V)
+     - 0.35 to 0.75
+     - 0.394
+     - 0.437
+   * - preamp_dc (pA)
+     - at most 412
+     - 105.7
+     - 62.9
+   * - output_dc (nA)
+     - at most 2.06
+     - 0.260
+     - 0.263
+   * - saturation (UT)
+     - at least 5
+     - 5.04
+     - 6.11
 
 .. list-table:: THD at tt over the trim range
    :header-rows: 1
@@ -199,25 +247,24 @@ the least V_DS at ff, 1.08 V and 70 C.
      - input stage bias (nA)
      - THD (%)
    * - 0
-     - 679
-     - 14.78
-     - 0.187
+     - 674
+     - 14.77
+     - 0.202
    * - 31
-     - 1425
-     - 30.85
-     - 0.429
+     - 1408
+     - 30.84
+     - 0.452
 
 The THD limit of 1 % holds across the trim range. At code 16 the full sign-off run gives
 the tt figure.
 
-The miss at ff, 1.08 V and 70 C is XK2, the PMOS of the k reference that sits at RK. Its
-drain voltage is the V_SG of its shunt XK3 less about 6 UT, and at ff and 70 C that
-leaves 3.9 UT. A weaker XK3 (0.5u/12u) gave XK2 5.4 UT but could not carry the
-capacitor-side currents of both integrators at code 31, where THD rose to 82 %, so XK3 is
-1u/10u and the miss stays open in signoff/pending together with the same miss at
-fast_hot. After these runs XK3 took its gate from FK through the follower XKF (failure
-notes). Our op runs on the schematic at ff, 1.08 V and 70 C then give XK2 6.5 UT and the
-k sinks' cascode 5.4 UT at code 16; the crossing runs were not repeated. The MIM capacitance does not enter the dc solution: the op and trim DAC
+The least saturation margin at ff, 1.08 V, 70 C and code 0 is the discharge mirror of B
+(5.04 UT), with the k pair's capacitor side, the follower of B and the NRL level within
+0.25 UT of it. The earlier runs on db8505d missed the row at ff, 1.08 V and 70 C with XK2
+at 3.9 UT. The follower-driven shunt of the k reference fixed that, and the op runs that we
+added at codes 0 and 31 then found the k sinks' cascode, the R0 copy's cascode and the
+integrators' followers short of 5 UT at one end of the trim range each. The failure notes
+give the fixes. The MIM capacitance does not enter the dc solution: the op and trim DAC
 figures at cap wcs and cap bcs equal those of tt, and only the centre frequency moves.
 The trim DAC holds its span at 2.107 to 2.108 (59/28 is 2.107) and stays monotonic at
 every crossing.
