@@ -394,9 +394,12 @@ the README's results table.
      - serious
      - The I_T reference lifts its bottom units by the V_SG of a PMOS shifter, so every
        copy keeps at least 6.4 UT. The folds became folded cascodes. The discharge mirrors
-       use halo stacks with 130 mV of V_GS at fast_hot.
-     - The op rows saturation (33 devices listed), carrier_a, carrier_b and output_dc at
-       every corner. Every row at fast_hot.
+       hang their stacked bottoms under a source follower. The followers' cascodes use
+       short narrow fingers, whose threshold rises at ss and 0 C, and the k sinks and the
+       R0 shunt were resized for the ends of the trim range.
+     - The op rows saturation (36 margins), carrier_a, carrier_b and output_dc at every
+       corner. Every row at fast_hot. The crossing op runs at ff, 1.08 V and 70 C on codes
+       0 and 31 (least margin 5.04 UT).
    * - C2
      - V_X fell to 0.285 V at fast_hot, below the 0.35 V floor.
      - serious
