@@ -590,8 +590,8 @@ fast_hot with the carriers inside their windows.
 Start-up cases that begin from the transient op
 -----------------------------------------------
 Each start-up case begins with an op that holds both capacitors at their start voltage,
-or that has no bias current yet. In the full run on 1894a90 Newton failed there for the
-start from 3VDD/4 at tt and fast_hot and for the late-bias case at tt and slow_cold, and
+or that has no bias current yet. In the full run on daa1161 Newton failed there for the
+start from 3VDD/4 at fast_hot and for the late-bias case at tt and slow_cold, and
 ngspice took its 10 us transient op, so those transients begin from a state that is
 not a dc solution. We accept that for this bench, because a start from power-up begins
 from such a state anyway, and every case is judged by its settling to the live operating

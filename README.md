@@ -24,6 +24,11 @@ copies. The integrators' discharge mirrors use long stacked bottoms whose common
 source follower hangs below the input node, and the k reference drives its shunt through
 a PMOS follower, so that XK2 keeps its drain voltage at fast_hot.
 
+Each integrator has two start-up clamps. The high clamp trips about 2 UT above the
+operating point and discharges the capacitor with one unit until OUT is back just above
+the operating point of A, so no tripped state can hold, and a capacitor parked at VDD
+recovers in a few milliseconds at every corner.
+
 ## Block diagram
 
 ```
@@ -57,7 +62,7 @@ a PMOS follower, so that XK2 keeps its drain voltage at fast_hot.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wailog.toml` on commit af45372
+Every figure below comes from `signoff run signoff/wailog.toml` on commit daa1161
 (2026-12-21). The resonator core is simulated from the C-only extraction of its drawn
 layout, and the other blocks from their schematics with estimated wire loads between
 them. The model does not exist yet. Rows that are missed stand in `signoff/pending` with
@@ -65,48 +70,51 @@ their reasons.
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
-| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.37 dB | tt | | | met |
-| main | >= 10 dB | 13.69 dB | fast_hot | 13.69 dB | 18.55 dB | met |
-| fc_trimmed | <= 3 % | 0.58 % | fast_hot | 0.13 % | 0.58 % | met |
-| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.28 % | 29 samples | | | open: sample 15 gives no figure |
-| fc_untrimmed, code 16 | reported | | | 940 Hz | 1203 Hz | reported |
-| trim_below | >= 8 % | 21.7 % | fast_hot | 21.7 % | 40.0 % | met |
-| trim_below_mismatch | >= 8 % | 27.0 % | 29 samples | | | open: sample 15 gives no figure |
-| trim_above | >= 8 % | 25.6 % | slow_cold | 25.6 % | 59.4 % | met |
-| trim_above_mismatch | >= 8 % | 29.8 % | 29 samples | | | open: sample 15 gives no figure |
+| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.34 dB | tt | | | met |
+| main | >= 10 dB | 13.50 dB | fast_hot | 13.50 dB | 18.52 dB | met |
+| fc_trimmed | <= 3 % | 0.91 % | slow_cold | 0.16 % | 0.91 % | met |
+| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.11 % | sample 19 | 0.01 % | 1.11 % | met |
+| fc_untrimmed, code 16 | reported | | | 945 Hz | 1212 Hz | reported |
+| fc_untrimmed_mismatch | reported | | | 967 Hz | 1134 Hz | reported |
+| trim_below | >= 8 % | 21.0 % | fast_hot | 21.0 % | 39.6 % | met |
+| trim_below_mismatch | >= 8 % | 27.4 % | sample 7 | 27.4 % | 38.2 % | met |
+| trim_above | >= 8 % | 26.3 % | slow_cold | 26.3 % | 60.7 % | met |
+| trim_above_mismatch | >= 8 % | 29.3 % | sample 18 | 29.3 % | 51.5 % | met |
 | q_trimmed | 1.7 to 2.3 | 1.85 | fast_hot | 1.85 | 2.14 | met |
-| thd | <= 1 % | 0.37 % | slow_cold | 0.33 % | 0.37 % | met |
-| dr | >= 40 dB | 37.5 dB | slow_cold | 37.5 dB | 38.0 dB | open |
-| idd | <= 0.5 uA | 0.334 uA | tt | | | met |
-| drift | <= 5 % | 1.86 % | fast_hot | 0.16 % | 1.86 % | met, and the 2 % stretch goal too |
-| stability | >= 45 deg | 59.7 deg | slow_cold | 59.7 deg | 60.1 deg | met |
-| startup | <= 20 ms | | | 3.97 ms | 5.80 ms | open: fast_hot gives no figure |
+| thd | <= 1 % | 0.35 % | slow_cold | 0.30 % | 0.35 % | met |
+| dr | >= 40 dB | 37.4 dB | slow_cold | 37.4 dB | 38.0 dB | open |
+| idd | <= 0.5 uA | 0.328 uA | tt | | | met |
+| drift | <= 5 % | 1.68 % | fast_hot | 0.15 % | 1.68 % | met, and the 2 % stretch goal too |
+| stability | >= 45 deg | 58.7 deg | fast_hot | 58.7 deg | 59.8 deg | met |
+| startup | <= 20 ms | 5.80 ms | slow_cold | 3.89 ms | 5.80 ms | met, all seven cases at every corner |
 | model_fc | <= 2 % | | | | | not built |
 
-At fast_hot the starts from 3VDD/4 and VDD do not settle, because the high clamp
-latches half on (review case V2), and the late-bias case stops early with "timestep too
-small". Mismatch sample 15 gives no figure because the operating point of its search deck
-at code 0 does not converge (review case V5). The other 29 samples meet all three
-mismatch rows with wide margins.
+The dynamic range stays open with its three recorded attempts (failure notes). The
+mismatch samples are drawn at tt with seeds 1 to 30, and the trim bench starts every deck
+from the operating point at code 16 of its own sample.
 
 The rows of our own hold the operating point that every figure assumes:
 
 | row | limit | least | greatest | status |
 |---|---|---|---|---|
-| carrier_a | -1.686 to -1.322 UT | -1.532 UT | -1.517 UT | met |
+| carrier_a | -1.686 to -1.322 UT | -1.533 UT | -1.517 UT | met |
 | carrier_b | -1.504 to -1.140 UT | -1.405 UT | -1.360 UT | met |
 | input_level (V_X) | 0.35 to 0.75 V | 0.452 V | 0.637 V | met |
 | preamp_dc | <= 412 pA | 48 pA | 137 pA | met |
-| output_dc | <= 2.06 nA | 0.002 nA | 0.393 nA | met |
-| saturation | >= 5 UT | 5.35 UT | 7.14 UT | met |
+| output_dc | <= 2.06 nA | 0.002 nA | 0.390 nA | met |
+| saturation | >= 5 UT | 5.80 UT | 7.14 UT | met |
 | dac_monotonic | 1 | 1 | 1 | met |
 | dac_span | 2.065 to 2.149 | 2.107 | 2.108 | met |
 
-`signoff run signoff/resonator.toml` on commit c9e201f, whose circuit and layout are
-those of af45372, signs off the drawn core: zero DRC errors in the kit's KLayout deck, an
-LVS match, a C-only extraction, core_q of 2.15 at tt, 2.12 at slow_cold and 1.93 at
-fast_hot, and the planted layout fault caught. The
-core measures 295 um x 394 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
+The saturation row runs at code 16. `make crossings` on daa1161 also runs the op at ff,
+1.08 V and 70 C on codes 0 and 31, where the least margin is 5.04 UT (doc/crossings.rst).
+
+`signoff run signoff/resonator.toml` on commit daa1161 signs off the drawn core: zero DRC
+errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of 2.14 at tt,
+2.12 at slow_cold and 1.93 at fast_hot, and the planted layout fault caught. The core
+bench takes its operating point from a 30 ms power-up transient, because ngspice's
+homotopies fail on the core alone with the high clamps' latches. The core measures
+310 um x 393 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
 
 ## Commands
 
