@@ -81,14 +81,16 @@ def channel_deck(files: BenchFiles, title: str, code: int, commands: list[str], 
 
 
 # A reset reloads the header's .temp, so an override is sent again after every reset.
+def temperature_commands(temperature) -> list[str]:
+    return [] if temperature is None else [f"option temp={temperature:g}"]
+
+
 def sweep_commands(output: str, temperature=None) -> list[str]:
-    commands = [] if temperature is None else [f"option temp={temperature:g}"]
-    return commands + [SWEEP, f"wrdata {output} mag(i(Vmeas))"]
+    return temperature_commands(temperature) + [SWEEP, f"wrdata {output} mag(i(Vmeas))"]
 
 
 def start_commands(output: str, temperature=None) -> list[str]:
-    commands = [] if temperature is None else [f"option temp={temperature:g}"]
-    return commands + ["set filetype=ascii", "op", f"write {output} all"]
+    return temperature_commands(temperature) + ["set filetype=ascii", "op", f"write {output} all"]
 
 
 # START POINT
@@ -100,11 +102,10 @@ START_CODE = 16
 
 
 def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path:
-    code = START_CODE
     raw = files.run_dir / f"{name}_start.raw"
     raw.unlink(missing_ok=True)
     deck_path = files.run_dir / f"{name}_start.sp"
-    deck_path.write_text(channel_deck(files, f"wailog {name} start", code, start_commands(raw.name, temperature)))
+    deck_path.write_text(channel_deck(files, f"wailog {name} start", START_CODE, start_commands(raw.name, temperature)))
 
     log_path = files.run_dir / f"{name}_start.log"
     with open(log_path, "w") as log:
@@ -113,12 +114,12 @@ def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path
     problems = [line.strip() for line in log_path.read_text().splitlines() if ERROR_PATTERN.search(line)]
     if result.returncode != 0 or problems:
         reason = problems[0] if problems else f"exit code {result.returncode}"
-        raise SimulationError(f"the start op at code {code} failed: {reason} (see {log_path})")
+        raise SimulationError(f"the start op at code {START_CODE} failed: {reason} (see {log_path})")
 
     try:
         vectors = read_raw(raw)
     except LoopGainError as error:
-        raise SimulationError(f"the start op at code {code}: {error}") from None
+        raise SimulationError(f"the start op at code {START_CODE}: {error}") from None
     nodesets = files.run_dir / f"{name}_start.inc"
     nodesets.write_text(nodeset_lines(vectors))
     return nodesets
