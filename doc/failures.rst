@@ -479,7 +479,7 @@ session from its node voltages as nodesets. All codes then converge, and the sam
 for every code keeps the sweep of a code the same in any session. With it, sample 15
 gives 0.98 % after trim, 33.7 % below and 38.3 % above, and the 30 samples at tt give
 at most 1.28 %, at least 27.0 % and at least 29.8 % (``signoff sim signoff/wailog.toml
-trim --corner tt --samples 30`` on e6810b6 with the change).
+trim --corner tt --samples 30`` on the extracted core of 944f70a).
 
 Saturation margins at codes 0 and 31
 ------------------------------------
@@ -579,13 +579,15 @@ set by the NMOS devices near zero gate voltage at ff and 70 C: the 1u/20u input 
 HD stage conducts 0.6 of a unit at the operating point there, so the HD pull-up cannot be
 made smaller, and a 0.15u/20u switch on HD draws 0.7 nA through its gate at 0.64 V.
 
-The clamp stays as on 9563eab. The channel's own benches converge with it at every corner
-and at codes 0, 16 and 31, also at ff, 1.08 V and 70 C, so only the core bench needed
+The clamp stays as on 9563eab. The channel's op converges with it at every corner and at
+codes 0, 16 and 31, also at ff, 1.08 V and 70 C (op bench deck on the extracted core of
+06d74ab, run by hand at codes 0 and 31), so only the core bench needed
 another way to its operating point. It now takes the state that the core settles to from
 power-up: ngspice's transient op, run for 30 ms from zero in backward Euler with the
 homotopies skipped. That deck runs no transient of its own, so backward Euler costs it no
 accuracy. The core bench then gives core_q of 2.14, 2.12 and 1.93 at tt, slow_cold and
-fast_hot with the carriers inside their windows.
+fast_hot with the carriers inside their windows (``signoff run signoff/resonator.toml`` on
+ef0c9b2).
 
 Start-up cases that begin from the transient op
 -----------------------------------------------
