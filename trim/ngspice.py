@@ -107,14 +107,10 @@ def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path
     deck_path = files.run_dir / f"{name}_start.sp"
     deck_path.write_text(channel_deck(files, f"wailog {name} start", START_CODE, start_commands(raw.name, temperature)))
 
-    log_path = files.run_dir / f"{name}_start.log"
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=files.run_dir, env=ngspice_environment(),
-                                stdout=log, stderr=subprocess.STDOUT, text=True)
-    problems = [line.strip() for line in log_path.read_text().splitlines() if ERROR_PATTERN.search(line)]
-    if result.returncode != 0 or problems:
-        reason = problems[0] if problems else f"exit code {result.returncode}"
-        raise SimulationError(f"the start op at code {START_CODE} failed: {reason} (see {log_path})")
+    try:
+        run_batch(deck_path)
+    except SimulationError as error:
+        raise SimulationError(f"the start op at code {START_CODE} failed: {error}") from None
 
     try:
         vectors = read_raw(raw)
@@ -123,6 +119,26 @@ def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path
     nodesets = files.run_dir / f"{name}_start.inc"
     nodesets.write_text(nodeset_lines(vectors))
     return nodesets
+
+
+# BATCH RUN
+
+def run_batch(deck_path: Path, temperature=None) -> list[str]:
+    log_path = deck_path.with_suffix(".log")
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=ngspice_environment(),
+                                stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, text=True)
+    lines = log_path.read_text(errors="replace").splitlines()
+    problems = [line.strip() for line in lines if ERROR_PATTERN.search(line)]
+    if result.returncode != 0 or problems:
+        reason = problems[0] if problems else f"exit code {result.returncode}"
+        raise SimulationError(f"{reason} (see {log_path})")
+
+    if temperature is not None:
+        used = {float(value) for value in TEMPERATURE_PATTERN.findall("\n".join(lines))}
+        if not used or any(abs(value - temperature) > 1e-6 for value in used):
+            raise SimulationError(f"{deck_path.name} ran at {sorted(used)} C instead of {temperature:g} C")
+    return lines
 
 
 # SESSION
