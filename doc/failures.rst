@@ -693,3 +693,26 @@ The least phase margin at tt and slow_cold is that of B's follower loop at the t
 lost 0.2 and 0.6 degrees to the longer XT9. At fast_hot it is the RK loop, which did not
 move. The R0 reference copy's cascode (FR - NRL, op bench margin 18) had 4.58 UT at
 slow_cold on code 31 in these runs, and the wider XR3 of the note above brings it to 6.0 UT.
+
+Model parameters read against the wrong I_T
+-------------------------------------------
+The model bench's first core deck drove IT with the bias generator's PTAT source and its
+1 GOhm, as the core bench does, and referred every unit ratio to the source's current
+alone. The 1 GOhm adds 0.67 nA at tt, so the ratios came out 4.7 % high and the model's
+centre frequency 5.6 % above the channel's (1112 Hz against 1053 Hz at tt, from
+``signoff sim signoff/wailog.toml model --corner tt`` on the working tree of 2026-12-21).
+A core deck driven by the trim DAC resonated at 1052.5 Hz and one driven by the ideal
+source at 1103.4 Hz for the same ammeter reading, which showed the cause. The deck now
+counts the resistor's current in I_T, and model_fc fell to 0.64 % at tt and 0.74 % at
+slow_cold.
+
+Leak of integrator B at fast_hot
+--------------------------------
+At fast_hot the model missed model_fc with 2.18 % (1238.8 Hz against 1212.4 Hz). The
+bench read I_G from node B's transfer at 20 Hz, where vB* should follow i/I_G. Node A's
+transfer there did not fall with frequency but stayed at 3.6 % of node B's, which is a
+leak on B's capacitor: leakage into a capacitor node acts as a pseudo-conductance of k
+times the leakage current. That leak makes the 20 Hz reading 1.8 % high and is absent from
+the first model. The bench now takes I_G and the leak from the complex transfer of a band
+under f0, and I_Q by least squares from the octaves around it, and the model has the leak
+on node B as the parameter r_lb.
