@@ -1,10 +1,10 @@
 CONFIG := signoff/wailog.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff bench crossings layout layout-png lvs-kit clean
+.PHONY: setup main test signoff bench crossings records plots layout layout-png lvs-kit model clean
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
 
 # every row simulates the drawn resonator, so the GDS comes first
 main: setup layout
@@ -13,8 +13,9 @@ main: setup layout
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: layout
-	signoff run $(CONFIG)
+# The run's folder keeps the commit that it ran on, for the records and plots.
+signoff: layout model
+	signoff run $(CONFIG); status=$$?; git describe --always --dirty > build/signoff/wailog/commit.txt; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=thd CORNER=slow_cold
 BENCH ?= main
@@ -26,6 +27,18 @@ bench: layout
 crossings: setup layout
 	signoff extract signoff/resonator.toml resonator
 	$(PYTHON) -m crossings.run
+
+# RECORDS AND PLOTS
+# Both read the folders of the last full run, build/signoff/wailog, so make signoff comes first.
+# make records runs the model at tt with that run's parameters and writes doc/records.rst;
+# make plots renews the datasheet's figures in doc/plots from the run and the records.
+RUN ?= build/signoff/wailog
+
+records: setup layout model
+	$(PYTHON) -m records.run --run $(RUN)
+
+plots: setup
+	$(PYTHON) -m plots.run --run $(RUN)
 
 # LAYOUT
 # layout/resonator.py draws build/layout/resonator.gds. doc/resonator_layout.png is
@@ -55,6 +68,13 @@ lvs-kit: layout
 	@grep -q "Congratulations! Netlists match" build/lvs-kit/run/resonator.log \
 		&& echo "lvs-kit: resonator matches ip/resonator.spice" \
 		|| { tail -20 build/lvs-kit/lvs.log; echo "lvs-kit: resonator does not match"; exit 1; }
+
+# MODEL
+model: build/model/wailog_channel.osdi
+
+build/model/wailog_channel.osdi: model/wailog_channel.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 clean:
 	rm -rf build spec

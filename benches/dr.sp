@@ -46,6 +46,7 @@ set input_bias_text = "$&input_bias"
 ac dec 200 300 3k
 let gain = mag(v(sense))
 meas ac peak max gain
+wrdata signal_gain.txt gain
 let ipk_now = $input_bias_text/4
 let signal_rms = peak*ipk_now/sqrt(2)
 set signal_text = $&signal_rms
@@ -59,5 +60,11 @@ let noise_pa = 1e12*onoise_total/1e6
 echo "noise_rms_pa = $&noise_pa"
 echo "dr_db = $&dr"
 print all > noise_contrib.txt
+
+* OUTPUT NOISE SPECTRUM
+* A run with the device summary keeps one point of the spectrum, so it runs again without.
+noise v(sense) Iin dec 20 100 10k
+setplot noise3
+wrdata noise_spectrum.txt onoise_spectrum
 .endc
 .end

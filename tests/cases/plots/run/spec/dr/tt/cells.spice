@@ -1,0 +1,2 @@
+* The cells of bench dr
+* resonator, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench thd
+* resonator, extracted by Magic
