@@ -13,9 +13,11 @@ main: setup layout
 test: setup
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The run's folder keeps the commit that it ran on, for the records and plots.
+# The run's folder keeps the commit that it started on, for the records and plots. signoff
+# empties the folder first, so the name is taken before the run and written after it.
 signoff: layout model
-	signoff run $(CONFIG); status=$$?; git describe --always --dirty > build/signoff/wailog/commit.txt; exit $$status
+	commit=$$(git describe --always --dirty); signoff run $(CONFIG); status=$$?; \
+		echo $$commit > build/signoff/wailog/commit.txt; exit $$status
 
 # one bench at one corner while designing: make bench BENCH=thd CORNER=slow_cold
 BENCH ?= main

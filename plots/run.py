@@ -10,6 +10,7 @@ import numpy as np
 from matplotlib.figure import Figure
 from matplotlib.ticker import FixedLocator, FuncFormatter, NullFormatter
 
+from records.measure import RecordError, read_run_commit
 from trim.procedure import SweepError, TARGET_HZ, check_sweep, measure_resonance, read_sweep
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -22,7 +23,6 @@ NOISE_LOW_HZ = 100.0
 NOISE_HIGH_HZ = 10e3
 
 SWEEP_NAME = re.compile(r"^search_code(\d+)\.txt$")
-COMMIT_NAME = re.compile(r"^[\w.+/-]+$")
 RECORDS_COMMIT = re.compile(r"^#.*\bcommit ([^,]+),")
 EXTRACTED_CORE = "* resonator, extracted by Magic"
 
@@ -39,13 +39,10 @@ class PlotError(ValueError):
 # RUN FOLDER
 
 def read_commit(run: Path) -> str:
-    path = run / "commit.txt"
-    if not path.is_file():
-        raise PlotError(f"no {path}: make signoff writes the commit of the run there")
-    words = path.read_text().split()
-    if len(words) != 1 or not COMMIT_NAME.match(words[0]):
-        raise PlotError(f"{path} does not hold a single commit name")
-    return words[0]
+    try:
+        return read_run_commit(run)
+    except RecordError as error:
+        raise PlotError(str(error)) from None
 
 
 def read_values(run: Path) -> dict[tuple[str, str], float]:

@@ -12,7 +12,9 @@ FIXTURE = ROOT / "benches" / "fixture.inc"
 TEMPERATURE_C = 27.0
 VDD = 1.2
 SETTLING_PERIODS = 10
-POINTS_PER_PERIOD = 400
+# The model's THD under the class-A limit is integration error that falls with the step
+# (0.26 % at the test level with 400 points a period), so the records run 2000.
+POINTS_PER_PERIOD = 2000
 FALLBACK = "Transient op started"
 
 

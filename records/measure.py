@@ -12,6 +12,7 @@ CHARGE = 1.602176634e-19
 SAMPLES = 30
 SAMPLE_PATTERN = re.compile(r"^tt sample (\d+)$")
 PARAMETER_PATTERN = re.compile(r"^(\w+) = (\S+)$")
+COMMIT_NAME = re.compile(r"^[\w.+/-]+$")
 
 
 class RecordError(RuntimeError):
@@ -19,6 +20,16 @@ class RecordError(RuntimeError):
 
 
 # INPUTS
+
+def read_run_commit(run: Path) -> str:
+    path = Path(run) / "commit.txt"
+    if not path.is_file():
+        raise RecordError(f"no {path}: make signoff writes the commit of the run there")
+    words = path.read_text().split()
+    if len(words) != 1 or not COMMIT_NAME.match(words[0]):
+        raise RecordError(f"{path} does not hold a single commit name")
+    return words[0]
+
 
 def read_parameters(path) -> dict:
     path = Path(path)

@@ -9,7 +9,7 @@ from analysis.thd import WaveformError, thd_percent
 from model.bench import OSDI, ModelBenchError, check_model_build
 from records.channel import ROOT, ModelSession, Source, model_files, transient
 from records.measure import (RecordError, draw_parts, fitted_offset, input_bias, largest_deviation, law_deviation,
-                             limit_level, mismatch_spread, part_statistics, read_parameters)
+                             limit_level, mismatch_spread, part_statistics, read_parameters, read_run_commit)
 from records.report import Record, write_csv_files, write_document
 from trim.ngspice import SimulationError
 from trim.procedure import CODE_MAX, CODE_MIN, SweepError
@@ -225,6 +225,7 @@ def main(argv=None) -> int:
                 raise RecordError(f"no {path.name} in {model_folder}: the run has no tt model bench")
         parameters = read_parameters(model_folder / "model_parameters.txt")
         commit = run_commit()
+        sign_off_commit = read_run_commit(run)
 
         # The run loads its own copy of the OSDI, so a make model meanwhile cannot change it.
         OUT.mkdir(parents=True, exist_ok=True)
@@ -237,7 +238,7 @@ def main(argv=None) -> int:
     source = Source(model_folder / "header.spice", model_folder / "cells.spice", parameters, Path(osdi))
     records = run_records(source, values)
     write_csv_files(OUT, records, commit)
-    write_document(DOCUMENT, records, commit, model_folder)
+    write_document(DOCUMENT, records, commit, model_folder, sign_off_commit)
 
     for record in records:
         print(f"{record.name}: {'failed: ' + record.error if record.error else 'done'}")
