@@ -9,6 +9,7 @@ import numpy as np
 from model.deck import model_subckt
 from trim.ngspice import SWEEP, BenchFiles, ChannelSession, SimulationError, prepare_run_dir, run_batch
 from trim.procedure import SweepError, measure_resonance, read_sweep
+from trim.search import print_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -423,11 +424,6 @@ def run_model_bench(files: BenchFiles) -> dict:
 
 def write_parameters(path: Path, parameters: dict) -> None:
     path.write_text("".join(f"{name} = {number:.9g}\n" for name, number in parameters.items()))
-
-
-def print_figures(figures: dict) -> None:
-    for name, number in figures.items():
-        print(f"{name} = {number:.6g}")
 
 
 def main() -> int:
