@@ -59,14 +59,17 @@ recovers in a few milliseconds at every corner.
 | integrator | ip/integrator.spice | VDD VSS INP INN OUT R0 RK VG VB NB NC |
 | resonator (drawn) | ip/resonator.spice, layout/resonator.py | VDD VSS IN OUTA OUTB IT ICONV VG NB |
 | out_mirror | ip/out_mirror.spice | VDD VSS VA IOUT VG NB IT |
+| channel model | model/wailog_channel.va | VDD VSS IIN IBIAS TRIM4..TRIM0 IOUT |
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wailog.toml` on commit daa1161
-(2026-12-21). The resonator core is simulated from the C-only extraction of its drawn
+Every figure below comes from `signoff run signoff/wailog.toml` on commit 0c3913c
+(2026-12-21), which ended SIGNOFF OPEN with 24 of 25 rows met and both planted circuit
+faults caught. The resonator core is simulated from the C-only extraction of its drawn
 layout, and the other blocks from their schematics with estimated wire loads between
-them. The model does not exist yet. Rows that are missed stand in `signoff/pending` with
-their reasons.
+them. The model rows compare the Verilog-A model with those transistors. Rows that are
+missed stand in `signoff/pending` with their reasons. doc/datasheet.rst gives the same
+run as a datasheet.
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
@@ -87,7 +90,7 @@ their reasons.
 | drift | <= 5 % | 1.68 % | fast_hot | 0.15 % | 1.68 % | met, and the 2 % stretch goal too |
 | stability | >= 45 deg | 58.7 deg | fast_hot | 58.7 deg | 59.8 deg | met |
 | startup | <= 20 ms | 5.80 ms | slow_cold | 3.89 ms | 5.80 ms | met, all seven cases at every corner |
-| model_fc | <= 2 % | | | | | not built |
+| model_fc | <= 2 % | 1.34 % | fast_hot | 0.61 % | 1.34 % | met |
 
 The dynamic range stays open with its three recorded attempts (failure notes). The
 mismatch samples are drawn at tt with seeds 1 to 30, and the trim bench starts every deck
@@ -105,11 +108,22 @@ The rows of our own hold the operating point that every figure assumes:
 | saturation | >= 5 UT | 5.80 UT | 7.14 UT | met |
 | dac_monotonic | 1 | 1 | 1 | met |
 | dac_span | 2.065 to 2.149 | 2.107 | 2.108 | met |
+| model_k | 7.6 to 8.8 | 8.222 | 8.283 | met |
 
-The saturation row runs at code 16. `make crossings` on daa1161 also runs the op at ff,
+The model bench takes the model's parameters from block simulations at each corner: the
+bias block and the trim DAC over 32 codes, the drawn core with its own conveyor, the
+conveyor and the output mirror alone, and the extracted capacitor nets. It then sweeps
+the model and the transistor channel at code 16. The model's centre frequency lies 0.61 %,
+0.74 % and 1.34 % above the transistors' at tt, slow_cold and fast_hot, mostly because it
+leaves out the device capacitance on the capacitor nets. The planted fault
+k_reference_unit leaves one of the k reference's eight sink units out, so k falls to 7.20
+at tt and model_k catches it. The other circuit fault, second_damping_unit, is caught by
+carrier_b.
+
+The saturation row runs at code 16. `make crossings` on daa1161 (the circuit has not changed since) also runs the op at ff,
 1.08 V and 70 C on codes 0 and 31, where the least margin is 5.04 UT (doc/crossings.rst).
 
-`signoff run signoff/resonator.toml` on commit daa1161 signs off the drawn core: zero DRC
+`signoff run signoff/resonator.toml` on commit 152695a signs off the drawn core: zero DRC
 errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of 2.14 at tt,
 2.12 at slow_cold and 1.93 at fast_hot, and the planted layout fault caught. The core
 bench takes its operating point from a 30 ms power-up transient, because ngspice's
@@ -124,6 +138,10 @@ make test    # installs the Python packages and runs the tests
 ```
 
 `make bench BENCH=thd CORNER=slow_cold` runs one bench at one corner while designing.
+`make model` compiles the Verilog-A model with OpenVAF into build/model. `make signoff`
+runs the full sign-off and keeps the commit it started on in build/signoff/wailog.
+After it, `make records` runs the long records on the model with that run's parameters
+and writes doc/records.rst, and `make plots` renews the datasheet's figures in doc/plots.
 `make layout` draws build/layout/resonator.gds, `make lvs-kit` runs the kit's own KLayout
 LVS on it, `make layout-png` renews doc/resonator_layout.png from it, and `make crossings`
 runs each block's shortest bench at the crossings of the corners, outside CI.
@@ -131,16 +149,19 @@ runs each block's shortest bench at the crossings of the corners, outside CI.
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of the machine image, together with
-ngspice 45 and the ihp-sg13g2 kit under `$PDK_ROOT`. `signoff run signoff/wailog.toml`
+ngspice 45, OpenVAF and the ihp-sg13g2 kit under `$PDK_ROOT`. `signoff run signoff/wailog.toml`
 runs every bench at tt, slow_cold and fast_hot and holds each figure to the
 specification. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 `signoff run signoff/resonator.toml` signs off the drawn core alone: the kit's KLayout
 DRC, LVS, a C-only extraction and the row core_q. `.ci/run` runs the tests, draws the
-core and runs the kit's own LVS on it, runs `signoff run` on each configuration, then
+core and runs the kit's own LVS on it, compiles the model, runs `signoff run` on each configuration, then
 prints `signoff/pending`, which lists every row not met yet and every part not built yet.
 
 ## Documents
 
+- doc/datasheet.rst: the channel's datasheet, from the full run.
+- doc/records.rst: the long records on the model, generated by `make records`.
+- doc/plots/: the datasheet's figures, generated by `make plots`.
 - doc/design_review.rst: the failing cases of the plan's review and what covers them.
 - doc/failures.rst: the design failures met, with cause and fix.
 - doc/crossings.rst: the op, trim DAC and THD benches at the crossings of the corners.
