@@ -716,3 +716,15 @@ times the leakage current. That leak makes the 20 Hz reading 1.8 % high and is a
 the first model. The bench now takes I_G and the leak from the complex transfer of a band
 under f0, and I_Q by least squares from the octaves around it, and the model has the leak
 on node B as the parameter r_lb.
+
+Start-up bench at the sign-off's time-out
+-----------------------------------------
+The start-up deck ran its seven cases one after the other, 22 ms each at a 1 us step.
+It took about 1000 s a corner at the last stop, 1275 to 1361 s in the full run on
+0c3913c, and 1766 s at tt and 1780 s at fast_hot in .ci/run on 9ff913c, where slow_cold
+passed the sign-off's 30 minutes a run and gave no figure. A save list of the three
+judged signals cut a 2 ms trial of one case by 5 % only. The cases now run side by side
+as seven ngspice runs of one thread each from the command bench analysis/startup.py,
+each printing its own settling time, and the bench prints the worst. At slow_cold it gives
+the same 5.80 ms as the single deck, in 6 min 46 s (``signoff sim signoff/wailog.toml
+startup --corner slow_cold`` on the working tree of 9ff913c).
