@@ -92,6 +92,10 @@ run as a datasheet.
 | startup | <= 20 ms | 5.80 ms | slow_cold | 3.89 ms | 5.80 ms | met, all seven cases at every corner |
 | model_fc | <= 2 % | 1.34 % | fast_hot | 0.61 % | 1.34 % | met |
 
+The start-up bench has run its seven cases side by side since 0544add, after the single
+deck neared the sign-off's 30 minutes a run. `.ci/run` on 0544add gives the same 4.45 ms,
+5.80 ms and 3.89 ms, and every other figure of the table unchanged, in 1478 s.
+
 The dynamic range stays open with its three recorded attempts (failure notes). The
 mismatch samples are drawn at tt with seeds 1 to 30, and the trim bench starts every deck
 from the operating point at code 16 of its own sample.
