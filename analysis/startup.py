@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from trim.ngspice import BenchFiles, SimulationError, prepare_run_dir, run_batch
-from trim.search import print_figures
+from trim.search import run_command
 
 CASES = tuple(range(1, 8))
 CASE_BODY = Path(__file__).resolve().parent.parent / "benches" / "startup_case.inc"
@@ -86,13 +86,7 @@ def run_startup(files: BenchFiles) -> dict:
 
 
 def main() -> int:
-    try:
-        figures = run_startup(BenchFiles.from_environment())
-    except (SimulationError, OSError) as error:
-        print(f"analysis.startup: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_command("analysis.startup", run_startup, (SimulationError, OSError))
 
 
 if __name__ == "__main__":

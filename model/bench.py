@@ -9,7 +9,7 @@ import numpy as np
 from model.deck import model_subckt
 from trim.ngspice import SWEEP, BenchFiles, ChannelSession, SimulationError, prepare_run_dir, run_batch
 from trim.procedure import SweepError, measure_resonance, read_sweep
-from trim.search import print_figures
+from trim.search import run_command
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -427,13 +427,7 @@ def write_parameters(path: Path, parameters: dict) -> None:
 
 
 def main() -> int:
-    try:
-        figures = run_model_bench(BenchFiles.from_environment())
-    except (ModelBenchError, SimulationError, SweepError, OSError, ValueError) as error:
-        print(f"model.bench: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_command("model.bench", run_model_bench, (ModelBenchError, SimulationError, SweepError, OSError, ValueError))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@ import sys
 
 from trim.ngspice import BenchFiles, ChannelSession, SimulationError
 from trim.procedure import SweepError
-from trim.search import UNTRIMMED_CODE, measure, print_figures, trim_channel
+from trim.search import UNTRIMMED_CODE, measure, run_command, trim_channel
 
 TRIM_TEMPERATURE = 27.0
 COLD_TEMPERATURE = 0.0
@@ -28,13 +28,7 @@ def run_drift(files: BenchFiles) -> dict:
 
 
 def main() -> int:
-    try:
-        figures = run_drift(BenchFiles.from_environment())
-    except (SimulationError, SweepError, OSError) as error:
-        print(f"trim.drift: {error}", file=sys.stderr)
-        return 1
-    print_figures(figures)
-    return 0
+    return run_command("trim.drift", run_drift, (SimulationError, SweepError, OSError))
 
 
 if __name__ == "__main__":

@@ -43,14 +43,19 @@ def run_search(files: BenchFiles) -> dict:
     }
 
 
-def main() -> int:
+# A command bench prints its figures, or its error and exits non-zero.
+def run_command(name: str, compute, errors: tuple) -> int:
     try:
-        figures = run_search(BenchFiles.from_environment())
-    except (SimulationError, SweepError, OSError) as error:
-        print(f"trim.search: {error}", file=sys.stderr)
+        figures = compute(BenchFiles.from_environment())
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
     print_figures(figures)
     return 0
+
+
+def main() -> int:
+    return run_command("trim.search", run_search, (SimulationError, SweepError, OSError))
 
 
 if __name__ == "__main__":
