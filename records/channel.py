@@ -5,7 +5,7 @@ from analysis.loopgain import LoopGainError, read_raw
 from analysis.thd import PERIODS, read_waveform
 from model.deck import model_subckt
 from records.measure import RecordError
-from trim.ngspice import ERROR_PATTERN, TEMPERATURE_PATTERN, BenchFiles, ChannelSession, SimulationError, pdk_root
+from trim.ngspice import BenchFiles, ChannelSession, SimulationError, pdk_root
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "benches" / "fixture.inc"
@@ -76,8 +76,8 @@ class ModelSession(ChannelSession):
 
 
 # TRANSIENT AT ONE LEVEL
-# Ten settling and ten analysed periods on a grid of 400 points a period, as the transistor
-# bench runs them.
+# Ten settling and ten analysed periods, as the transistor bench runs them, on the grid of
+# POINTS_PER_PERIOD.
 
 def transient(session: ChannelSession, code: int, ipk: float, fsig: float, output: str):
     period = 1.0 / fsig
@@ -93,13 +93,7 @@ def transient(session: ChannelSession, code: int, ipk: float, fsig: float, outpu
         "linearize i(vmeas)",
         f"wrdata {output} i(vmeas)",
     ])
-    lines = session.wait_for_marker()
-    problems = [line.strip() for line in lines if ERROR_PATTERN.search(line)]
-    if problems:
-        raise RecordError(f"transient at {ipk:.4g} A: {problems[0]} (see {session.log.name})")
-    used = [float(value) for value in TEMPERATURE_PATTERN.findall("".join(lines))]
-    if len(used) != 1 or abs(used[0] - TEMPERATURE_C) > 1e-6:
-        raise RecordError(f"transient at {ipk:.4g} A ran at {used} C, expected one run at {TEMPERATURE_C:g} C")
+    session.check_run(session.wait_for_marker(), output, TEMPERATURE_C)
 
     time, value = read_waveform(str(session.files.run_dir / output))
     span = PERIODS * period

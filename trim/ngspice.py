@@ -225,7 +225,10 @@ class ChannelSession:
             raise SimulationError(f"ngspice stopped early, see {self.log.name}") from None
 
     def collect(self, output: str, temperature) -> tuple[np.ndarray, np.ndarray]:
-        lines = self.wait_for_marker()
+        self.check_run(self.wait_for_marker(), output, temperature)
+        return read_sweep(self.files.run_dir / output)
+
+    def check_run(self, lines: list[str], output: str, temperature) -> None:
         problems = [line for line in lines if ERROR_PATTERN.search(line)]
         if problems:
             raise SimulationError(f"ngspice reported: {problems[0].strip()} (see {self.log.name})")
@@ -236,8 +239,6 @@ class ChannelSession:
         expected = self.files.temperature if temperature is None else temperature
         if expected is not None and abs(used[0] - expected) > 1e-6:
             raise SimulationError(f"{output} ran at {used[0]:g} C instead of {expected:g} C")
-
-        return read_sweep(self.files.run_dir / output)
 
     def wait_for_marker(self) -> list[str]:
         self.marker_count += 1
