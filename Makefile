@@ -1,7 +1,7 @@
 CONFIG := signoff/wailog.toml
 PYTHON ?= python3
 
-.PHONY: setup main test signoff bench crossings records plots layout layout-png lvs-kit model clean
+.PHONY: setup main test signoff bench crossings noise-budget records plots layout layout-png lvs-kit model clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy pytest matplotlib
@@ -29,6 +29,11 @@ bench: layout
 crossings: setup layout
 	signoff extract signoff/resonator.toml resonator
 	$(PYTHON) -m crossings.run
+
+# dr on the schematic and the drawn core at the three corners, kept out of CI; writes
+# doc/noise_budget.rst with every group's share
+noise-budget: layout
+	$(PYTHON) -m analysis.noise_budget
 
 # RECORDS AND PLOTS
 # Both read the folders of the last full run, build/signoff/wailog, so make signoff comes first.

@@ -1,13 +1,13 @@
 * expects .param code ipk fsig, and vdd from the corner
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
-.param vstart={vdd} tramp=10u late=0
+.param vstart={vdd} tramp=10u late=0 acin=1 acsupply=0
 
 * SUPPLIES
 * vdut feeds the channel and its bias current. A power-up bench sets vstart=0, so the
 * operating point is the unpowered one and the transient ramps the supply.
 Vdd vdd 0 {vdd}
-Vdut vdut 0 dc {vstart} pwl(0 {vstart} {tramp} {vdd})
+Vdut vdut 0 dc {vstart} ac {acsupply} pwl(0 {vstart} {tramp} {vdd})
 
 * TEMPERATURE PROBE: v(tsense) is the run temperature in C
 Btemp tsense 0 V=temper
@@ -16,12 +16,18 @@ Btemp tsense 0 V=temper
 Vpre vpre 0 0.5
 Rpre iin vpre 1G
 Cpre iin vpre 2p
-Iin vpre iin dc 0 ac 1 sin(0 {ipk} {fsig})
+Iin vpre iin dc 0 ac {acin} sin(0 {ipk} {fsig})
 
 * BIAS GENERATOR: 20 nA PTAT through 1 GOhm || 0.2 pF, from time late on
 Bbias vdut ibias I=20n*(temper+273.15)/300.15*(time >= {late})
 Rbias vdut ibias 1G
 Cbias vdut ibias 0.2p
+
+* Its shot noise, 2qI of the 20 nA: Rshot's thermal noise 4kT/R, copied into IBIAS. As
+* the current is PTAT, the one value holds at every temperature.
+Rshot nshot 0 2.5866meg
+Vshot nshot 0 0
+Fshot vdut ibias Vshot 1
 
 * TRIM REGISTER: 10 kOhm drivers, 1 us edges after power-up
 Vt4 t4s 0 dc {b4*vdd} pwl(0 0 1u {b4*vdd})

@@ -46,3 +46,19 @@ def test_extracted_core_devices_form_one_group():
     assert shares["core_extracted"] == pytest.approx(75.0)
     assert shares["compressors"] == pytest.approx(25.0)
     assert shares["other"] == 0.0
+
+
+def test_resistors_counted_once(tmp_path):
+    path = tmp_path / "resistors.txt"
+    path.write_text(
+        "onoise_total_rshot = 3.0e-03\n"
+        "onoise_total_rshot_thermal = 3.0e-03\n"
+        "onoise_total_r.xdut.xcore.xa.xc1.r1 = 4.0e-03\n"
+        "onoise_total_r.xdut.xcore.xa.xc1.r1_thermal = 4.0e-03\n"
+        "onoise_total_rpre = 0.0\n"
+    )
+    totals = noise_groups.read_contributions(str(path))
+    assert sorted(totals) == ["rpre", "rshot", "xdut.xcore.xa.xc1.r1"]
+    shares = noise_groups.group_shares(totals)
+    assert shares["bias_source"] == pytest.approx(36.0)
+    assert shares["capacitor_side"] == pytest.approx(64.0)
