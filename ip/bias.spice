@@ -14,26 +14,34 @@ XDIODE_HIGH_1 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=
 XDIODE_HIGH_2 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDIODE_HIGH_3 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* quarter-current cascoded copy
-XMIRROR mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one of four input units
-XCASCODE PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density as DIODE_HIGH
+* full-current cascoded copy
+* Its shot noise and that of the PREF diodes reach every copy of I_T, relative to the
+* current that they carry, so the copy takes all of IBIAS rather than a quarter.
+XMIRROR_0 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the four input units
+XMIRROR_1 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIRROR_2 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMIRROR_3 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCASCODE_0 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density as DIODE_HIGH
+XCASCODE_1 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCASCODE_2 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCASCODE_3 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* PMOS diode of DAC units
-XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim_dac unit, 16 of them give IBIAS/64 each
-XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_03 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_04 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_05 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_06 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_07 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_08 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_09 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_10 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_11 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_12 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_13 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_14 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_15 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS diode of DAC units, four in parallel each
+XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ IBIAS/16 each, so a 1u/40u DAC unit gives IBIAS/64
+XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_03 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_04 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_05 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_06 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_07 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_08 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_09 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_10 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_11 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_12 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_13 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_14 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_15 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias
