@@ -48,13 +48,14 @@ plots: setup
 	$(PYTHON) -m plots.run --run $(RUN)
 
 # LAYOUT
-# layout/resonator.py draws build/layout/resonator.gds. doc/resonator_layout.png is
+# layout/resonator.py draws build/layout/resonator.gds with the devices and nets of
+# ip/resonator.spice and ip/integrator.spice. doc/resonator_layout.png is
 # generated from that GDS by layout-png and committed; the GDS never is.
 PDK_ROOT ?= /opt/pdk
 KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
-# KLayout exits 0 when the script stops, so the GDS itself says whether it ran.
+# The old GDS goes first, so a script that stops leaves none for the checks to read.
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/resonator.gds

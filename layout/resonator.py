@@ -1,184 +1,13 @@
+import sys
+
 import klayout.db as db
 
-# DEVICES
-# name, kind, w, l, fingers, then drain, gate, source and bulk. A MIM capacitor has its
-# top plate in the drain place and its bottom plate in the source place.
-RESONATOR = """
-XNRC1     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR1      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC2     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR2      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC3     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR3      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC4     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR4      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC5     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR5      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC6     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR6      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XNRC7     nmos  1u    20u   1   IT     IT     NRL    VSS
-XNR7      nmos  1u    20u   1   NRL    NB     VSS    VSS
-XPS       pmos  1u    16u   1   NB     NB     NRL    NRL
-XNS1      nmos  1u    20u   1   NB     NB     NS1    VSS
-XNS2      nmos  1u    20u   1   NS1    NB     NS2    VSS
-XNS3      nmos  1u    20u   1   NS2    NB     NS3    VSS
-XNS4      nmos  1u    20u   1   NS3    NB     VSS    VSS
-XNGC1     nmos  1u    20u   1   VG     IT     NGL1   VSS
-XNG1      nmos  1u    20u   1   NGL1   NB     VSS    VSS
-XNGC2     nmos  1u    20u   1   VG     IT     NGL2   VSS
-XNG2      nmos  1u    20u   1   NGL2   NB     VSS    VSS
-XNGC3     nmos  1u    20u   1   VG     IT     NGL3   VSS
-XNG3      nmos  1u    20u   1   NGL3   NB     VSS    VSS
-XNGC4     nmos  1u    20u   1   VG     IT     NGL4   VSS
-XNG4      nmos  1u    20u   1   NGL4   NB     VSS    VSS
-XNGC5     nmos  1u    20u   1   VG     IT     NGL5   VSS
-XNG5      nmos  1u    20u   1   NGL5   NB     VSS    VSS
-XNGC6     nmos  1u    20u   1   VG     IT     NGL6   VSS
-XNG6      nmos  1u    20u   1   NGL6   NB     VSS    VSS
-XNGC7     nmos  1u    20u   1   VG     IT     NGL7   VSS
-XNG7      nmos  1u    20u   1   NGL7   NB     VSS    VSS
-XNGC8     nmos  1u    20u   1   VG     IT     NGL8   VSS
-XNG8      nmos  1u    20u   1   NGL8   NB     VSS    VSS
-XNGC9     nmos  1u    20u   1   VG     IT     NGL9   VSS
-XNG9      nmos  1u    20u   1   NGL9   NB     VSS    VSS
-XNCVC1    nmos  1u    20u   1   ICONV  IT     NCVL1  VSS
-XNCV1     nmos  1u    20u   1   NCVL1  NB     VSS    VSS
-XNCVC2    nmos  1u    20u   1   ICONV  IT     NCVL2  VSS
-XNCV2     nmos  1u    20u   1   NCVL2  NB     VSS    VSS
-XNCVC3    nmos  1u    20u   1   ICONV  IT     NCVL3  VSS
-XNCV3     nmos  1u    20u   1   NCVL3  NB     VSS    VSS
-XNB0C1    nmos  1u    20u   1   INPB   IT     NB0L1  VSS
-XNB01     nmos  1u    20u   1   NB0L1  NB     VSS    VSS
-XNB0C2    nmos  1u    20u   1   INPB   IT     NB0L2  VSS
-XNB02     nmos  1u    20u   1   NB0L2  NB     VSS    VSS
-XNYC1     nmos  1u    20u   1   INNA   IT     NYL1   VSS
-XNY1      nmos  1u    20u   1   NYL1   NB     VSS    VSS
-XNYC2     nmos  1u    20u   1   INNA   IT     NYL2   VSS
-XNY2      nmos  1u    20u   1   NYL2   NB     VSS    VSS
-XNYC3     nmos  1u    20u   1   INNA   IT     NYL3   VSS
-XNY3      nmos  1u    20u   1   NYL3   NB     VSS    VSS
-XNYC4     nmos  1u    20u   1   INNA   IT     NYL4   VSS
-XNY4      nmos  1u    20u   1   NYL4   NB     VSS    VSS
-XNYC5     nmos  1u    20u   1   INNA   IT     NYL5   VSS
-XNY5      nmos  1u    20u   1   NYL5   NB     VSS    VSS
-XR1       pmos  2u    2u    1   VB     VB     VDD    VDD
-XNR1C1    nmos  1u    20u   1   VB     IT     NR1L1  VSS
-XNR11     nmos  1u    20u   1   NR1L1  NB     VSS    VSS
-XNR1C2    nmos  1u    20u   1   VB     IT     NR1L2  VSS
-XNR12     nmos  1u    20u   1   NR1L2  NB     VSS    VSS
-XNR1C3    nmos  1u    20u   1   VB     IT     NR1L3  VSS
-XNR13     nmos  1u    20u   1   NR1L3  NB     VSS    VSS
-XNR1C4    nmos  1u    20u   1   VB     IT     NR1L4  VSS
-XNR14     nmos  1u    20u   1   NR1L4  NB     VSS    VSS
-XNR1C5    nmos  1u    20u   1   VB     IT     NR1L5  VSS
-XNR15     nmos  1u    20u   1   NR1L5  NB     VSS    VSS
-XNR1C6    nmos  1u    20u   1   VB     IT     NR1L6  VSS
-XNR16     nmos  1u    20u   1   NR1L6  NB     VSS    VSS
-XNR1C7    nmos  1u    20u   1   VB     IT     NR1L7  VSS
-XNR17     nmos  1u    20u   1   NR1L7  NB     VSS    VSS
-XNR1C8    nmos  1u    20u   1   VB     IT     NR1L8  VSS
-XNR18     nmos  1u    20u   1   NR1L8  NB     VSS    VSS
-XR2       pmos  48u   2u    4   FR     VB     R0     VDD
-XNR2C1    nmos  1u    20u   1   FR     IT     NR2L1  VSS
-XNR21     nmos  1u    20u   1   NR2L1  NB     VSS    VSS
-XNR2C2    nmos  1u    20u   1   FR     IT     NR2L2  VSS
-XNR22     nmos  1u    20u   1   NR2L2  NB     VSS    VSS
-XNR2C3    nmos  1u    20u   1   FR     IT     NR2L3  VSS
-XNR23     nmos  1u    20u   1   NR2L3  NB     VSS    VSS
-XNR2C4    nmos  1u    20u   1   FR     IT     NR2L4  VSS
-XNR24     nmos  1u    20u   1   NR2L4  NB     VSS    VSS
-XR3       pmos  2u    8u    1   R0     FR     VDD    VDD
-XK1       pmos  20u   2u    1   VK     VK     R0     VDD
-XNK1C     nmos  3u    2u    1   VK     FK     NK1L   VSS
-XNK11     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK12     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK13     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK14     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK15     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK16     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK17     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XNK18     nmos  1u    20u   1   NK1L   NB     VSS    VSS
-XK2       pmos  20u   2u    1   FK     VK     RK     VDD
-XNK2C     nmos  0.375u 2u    1   FK     FK     NK2L   VSS
-XNK21     nmos  1u    20u   1   NK2L   NB     VSS    VSS
-XKF       pmos  8u    2u    1   VSS    FK     GK     GK
-XKB       pmos  2u    16u   1   GK     VB     VDD    VDD
-XK3       pmos  1u    10u   1   RK     GK     VDD    VDD
-XPG1      pmos  20u   2u    1   VG     VG     R0     VDD
-XPG2      pmos  20u   2u    1   VG     VG     R0     VDD
-XGAB1     pmos  20u   2u    1   FAB    VG     OUTA   VDD
-XGAB2     pmos  20u   2u    1   FAB    VG     OUTA   VDD
-XFABC1    nmos  1u    20u   1   INNB   IT     FAB    VSS
-XFABC2    nmos  1u    20u   1   INNB   IT     FAB    VSS
-XFAB1     nmos  1u    20u   1   FAB    NB     VSS    VSS
-XFAB2     nmos  1u    20u   1   FAB    NB     VSS    VSS
-XFAB3     nmos  1u    20u   1   FAB    NB     VSS    VSS
-XFAB4     nmos  1u    20u   1   FAB    NB     VSS    VSS
-XGBA1     pmos  20u   2u    1   FBA    VG     OUTB   VDD
-XGBA2     pmos  20u   2u    1   FBA    VG     OUTB   VDD
-XGQ1      pmos  20u   2u    1   FBA    VG     OUTA   VDD
-XFBAC1    nmos  1u    20u   1   IN     IT     FBA    VSS
-XFBAC2    nmos  1u    20u   1   IN     IT     FBA    VSS
-XFBAC3    nmos  1u    20u   1   IN     IT     FBA    VSS
-XFBA1     nmos  1u    20u   1   FBA    NB     VSS    VSS
-XFBA2     nmos  1u    20u   1   FBA    NB     VSS    VSS
-XFBA3     nmos  1u    20u   1   FBA    NB     VSS    VSS
-XFBA4     nmos  1u    20u   1   FBA    NB     VSS    VSS
-XFBA5     nmos  1u    20u   1   FBA    NB     VSS    VSS
-XFBA6     nmos  1u    20u   1   FBA    NB     VSS    VSS
-"""
+# SCHEMATIC
+# Every device, size and net comes from the netlists; this file only places and routes.
+NETLISTS = ["ip/resonator.spice", "ip/integrator.spice"]
+TOP = "resonator"
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "cap_cmim": "cmim"}
 
-INTEGRATOR = """
-XT1       pmos  20u   2u    1   INP    INP    OUT    VDD
-XT2       pmos  20u   2u    1   CAP    INP    RK     VDD
-XT3       pmos  20u   2u    1   INN    INN    OUT    VDD
-XT4       pmos  20u   2u    1   DM     INN    RK     VDD
-XT5C      nmos  2u    1u    1   DM     DM     DL     VSS
-XT6C      nmos  2u    1u    1   CAP    DM     DO     VSS
-XT5F      nmos  0.3u  10u   1   VDD    DM     DG     VSS
-XT5N      nmos  1u    5u    1   DG     DG     VSS    VSS
-XT5_0     nmos  1u    10u   1   DL     DG     T5S1   VSS
-XT5_1     nmos  1u    10u   1   T5S1   DG     T5S2   VSS
-XT5_2     nmos  1u    10u   1   T5S2   DG     T5S3   VSS
-XT5_3     nmos  1u    10u   1   T5S3   DG     VSS    VSS
-XT6_0     nmos  1u    10u   1   DO     DG     T6S1   VSS
-XT6_1     nmos  1u    10u   1   T6S1   DG     T6S2   VSS
-XT6_2     nmos  1u    10u   1   T6S2   DG     T6S3   VSS
-XT6_3     nmos  1u    10u   1   T6S3   DG     VSS    VSS
-XC1       cmim  32u   62.5u 1   CAP    -      VSS    -
-XC2       cmim  32u   62.5u 1   CAP    -      VSS    -
-XC3       cmim  32u   62.5u 1   CAP    -      VSS    -
-XC4       cmim  32u   62.5u 1   CAP    -      VSS    -
-XT7       pmos  4u    2u    1   F      CAP    OUT    OUT
-XT8C_0    nmos  0.3u  1u    2   F      NC     FL     VSS
-XT8C_1    nmos  0.3u  1u    2   F      NC     FL     VSS
-XT8       nmos  8u    20u   1   FL     NB     VSS    VSS
-XT9       pmos  1u    8.5u  1   OUT    F      VDD    VDD
-XH1       pmos  20u   2u    1   HS     VG     OUT    VDD
-XH2C      nmos  0.5u  2u    1   HS     NC     HC     VSS
-XH2       nmos  1u    20u   1   HC     NB     VSS    VSS
-XH3_0     nmos  1u    20u   1   HC     NB     H3S1   VSS
-XH3_1     nmos  1u    20u   1   H3S1   NB     H3S2   VSS
-XH3_2     nmos  1u    20u   1   H3S2   NB     VSS    VSS
-XH4       nmos  2u    4u    1   HT     NB     VSS    VSS
-XH8       nmos  0.15u 1u    1   HS     HD     HT     VSS
-XH9       nmos  0.15u 1u    1   VDD    HS     HT     VSS
-XH7P      pmos  0.15u 20u   1   HD     HS     VDD    VDD
-XH10      pmos  2u    4u    1   HD     VB     VDD    VDD
-XH7A      nmos  0.15u 1u    1   HD     HS     H7     VSS
-XH7N      nmos  4u    4u    1   H7     NB     VSS    VSS
-XH5       pmos  0.5u  2u    1   HL     HD     CAP    VDD
-XH6       nmos  1u    20u   1   HL     NB     VSS    VSS
-XL1       pmos  0.15u 20u   1   CAP    OUT    R0     VDD
-"""
-
-INTEGRATOR_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "R0", "RK", "VG", "VB", "NB", "NC"]
-INTEGRATORS = {
-    "XA": ["VDD", "VSS", "IN", "INNA", "OUTA", "R0", "RK", "VG", "VB", "NB", "IT"],
-    "XB": ["VDD", "VSS", "INPB", "INNB", "OUTB", "R0", "RK", "VG", "VB", "NB", "IT"],
-}
-
-PORTS = ["VDD", "VSS", "IN", "OUTA", "OUTB", "IT", "ICONV", "VG", "NB"]
 
 # PLACEMENT
 # Device rows from the bottom up. "A+B+C" shares the diffusion along a series chain,
@@ -221,10 +50,8 @@ ROWS = [
      "VG NRL IT NB"),
     ("nmos", "XNRC6+XNR6 XNCVC1+XNCV1 XNRC7+XNR7 XNCVC2+XNCV2 XNS1+XNS2+XNS3+XNS4",
      "ICONV NRL IT NB"),
-    ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XNYC1+XNY1 XNYC2+XNY2",
-     "ICONV INPB INNA IT NB"),
-    ("nmos", "XNYC3+XNY3 XNYC4+XNY4 XNYC5+XNY5 XFAB3 XFAB4",
-     "INNA FAB IT NB"),
+    ("nmos", "XNCVC3+XNCV3 XNB0C1+XNB01 XNB0C2+XNB02 XFAB3 XFAB4",
+     "ICONV INPB FAB IT NB"),
     ("nmos", "XFABC1+XFAB1 XFABC2+XFAB2 XFBAC1+XFBA1 XFBAC2+XFBA2 XFBAC3+XFBA3",
      "INNB FAB IN FBA IT NB"),
     ("nmos", "XFBA4 XFBA5 XFBA6",
@@ -287,28 +114,103 @@ def microns(text):
 
 
 # NETLIST
+def stop(message):
+    """KLayout exits 0 and prints nothing on SystemExit with a message, so say it here."""
+    sys.stderr.write(f"resonator.py: {message}\n")
+    raise SystemExit(1)
+
+
 class Device:
+    """A MIM capacitor keeps its top plate as the drain and its bottom plate as the source."""
+
     def __init__(self, name, kind, w, l, fingers, nets):
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.fingers = int(fingers)
         self.drain, self.gate, self.source, self.bulk = nets
 
 
-def read_table(text, prefix="", netmap=None):
+def read_subcircuits(paths):
+    subcircuits, body = {}, None
+    for path in paths:
+        lines = []
+        with open(path) as source:
+            for line in source:
+                line = line.split(";")[0].strip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                ports, body = words[2:], []
+                subcircuits[words[1]] = (ports, body)
+            elif words[0].lower() == ".ends":
+                body = None
+            elif body is not None:
+                body.append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, cell, prefix="", netmap=None):
+    """Devices of one subcircuit, named and wired as in the flat layout: XA.XT1 on XA.DM."""
+    ports, body = subcircuits[cell]
+    netmap = netmap if netmap is not None else {port: port for port in ports}
     devices = []
-    for line in text.strip().splitlines():
-        name, kind, w, l, fingers, *nets = line.split()
-        if netmap is not None:
-            nets = [net if net == "-" else netmap.get(net, prefix + net) for net in nets]
-        devices.append(Device(prefix + name, kind, w, l, fingers, nets))
+    for words in body:
+        name = prefix + words[0]
+        nodes = [word for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        model, nets = nodes[-1], [netmap.get(node, prefix + node) for node in nodes[:-1]]
+        if model in subcircuits:
+            inner = subcircuits[model][0]
+            if len(nets) != len(inner):
+                stop(f"{name} has {len(nets)} nets, {model} has {len(inner)} ports")
+            devices += flatten(subcircuits, model, name + ".", dict(zip(inner, nets)))
+            continue
+        kind = KINDS.get(model)
+        if kind is None:
+            stop(f"{name}: no layout for model {model}")
+        if kind == "cmim" and len(nets) == 2:
+            nets = [nets[0], "-", nets[1], "-"]
+        if len(nets) != 4 or "w" not in parameters or "l" not in parameters:
+            stop(f"{name}: cannot read its nets, w and l")
+        devices.append(Device(name, kind, parameters["w"], parameters["l"], parameters.get("ng", "1"), nets))
     return devices
 
 
-def flat_devices():
-    devices = read_table(RESONATOR)
-    for instance, nets in INTEGRATORS.items():
-        devices += read_table(INTEGRATOR, instance + ".", dict(zip(INTEGRATOR_PORTS, nets)))
-    return {device.name: device for device in devices}
+def read_netlist():
+    subcircuits = read_subcircuits(NETLISTS)
+    if TOP not in subcircuits:
+        stop(f"no subcircuit {TOP} in {' '.join(NETLISTS)}")
+    devices = {}
+    for device in flatten(subcircuits, TOP):
+        if device.name in devices:
+            stop(f"{device.name} appears twice in the netlist")
+        devices[device.name] = device
+    return devices, subcircuits[TOP][0]
+
+
+def row_names(items):
+    return [name for token in items.split() if token not in ("|", "dummy") for name in token.split("+")]
+
+
+def check_placement(devices):
+    """Every device of the netlist is placed once, among its own kind, and nothing else is."""
+    placed = [(name, kind) for kind, items, _ in ROWS for name in row_names(items)]
+    placed += [(name, "cmim") for row in CAPACITORS for name in row_names(row)]
+    names = [name for name, _ in placed]
+    problems = [
+        ("placed twice", sorted({name for name in names if names.count(name) > 1})),
+        ("placed but not in the netlist", sorted(set(names) - set(devices))),
+        ("in the netlist but not placed", sorted(set(devices) - set(names))),
+    ]
+    found = [f"{label}: {' '.join(group)}" for label, group in problems if group]
+    if found:
+        stop("placement does not match the netlist; " + "; ".join(found))
+    for name, kind in placed:
+        if devices[name].kind != kind:
+            stop(f"{name} is a {devices[name].kind}, placed among {kind}")
 
 
 # DRAWING
@@ -341,7 +243,7 @@ class Drawing:
                 params = {"w": w, "l": l, "ng": str(fingers)}
             cell = self.layout.create_cell(kind, "SG13_dev", params)
             if cell is None:
-                raise SystemExit(f"no PCell {kind} in SG13_dev")
+                stop(f"no PCell {kind} in SG13_dev")
             self.cells[key] = (cell, Footprint(self.layout, cell))
         return self.cells[key]
 
@@ -416,7 +318,7 @@ def chain_columns(chain):
     for first, second in zip(chain, chain[1:]):
         shared = {first.drain, first.source} & {second.drain, second.source}
         if len(shared) != 1 or first.fingers != 1 or second.fingers != 1 or first.w != second.w:
-            raise SystemExit(f"cannot share a diffusion between {first.name} and {second.name}")
+            stop(f"cannot share a diffusion between {first.name} and {second.name}")
         links.append(shared.pop())
     ends = []
     for device, inner in ((chain[0], links[0]), (chain[-1], links[-1])):
@@ -506,7 +408,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
             x += footprint.pitch
             width_end = x - footprint.pitch + footprint.width
         if len(column_boxes) != len(columns) or len(gate_boxes) != len(gates):
-            raise SystemExit(f"unexpected PCell shape for {item[0].name}")
+            stop(f"unexpected PCell shape for {item[0].name}")
         for index, (net, box) in enumerate(zip(columns, column_boxes)):
             shared = 0 < index < len(columns) - 1
             terminals.append(Terminal(box.center().x, net, "column", box, shared))
@@ -535,7 +437,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
     wells = [run[0] for run in runs]
     last_main = len(wells) - 1 - wells[::-1].index(rail)
     if rail not in wells or any(well != rail for well in wells[:last_main]):
-        raise SystemExit("a well island must come after the rail's own devices")
+        stop("a well island must come after the rail's own devices")
     rail_end = runs[last_main][2] + 0.3
     x_rail = trunk_x[rail]
     for y in [y_base] + ([y_top_rail] if y_top_rail is not None else []):
@@ -555,7 +457,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
             if terminal.net == rail or uses.get(terminal.net, 0) <= (2 if terminal.shared else 1):
                 continue
         if terminal.net not in track_y:
-            raise SystemExit(f"row at y={y_base:.1f}: no track for net {terminal.net}")
+            stop(f"row at y={y_base:.1f}: no track for net {terminal.net}")
         routed.append(terminal)
 
     # Short gates put the stubs of one device closer than a 0.3 um pad allows, so those
@@ -590,7 +492,7 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
             drawing.square("via3", trunk_x[net], y_track, 0.095)
             trunk_points.setdefault(net, []).append(y_track)
         if not stubs.get(net):
-            raise SystemExit(f"row at y={y_base:.1f}: track {net} has no terminal")
+            stop(f"row at y={y_base:.1f}: track {net} has no terminal")
         drawing.box("metal3", min(xs) - 0.15, y_track - 0.15, max(xs) + 0.15, y_track + 0.15)
 
     return y_channel + (len(tracks) - 1) * TRACK_PITCH + 0.15 + ROW_SPACE, x_end
@@ -599,8 +501,15 @@ def draw_row(drawing, kind, items_text, tracks, y_base, x_start, devices, uses, 
 # CAPACITOR ARRAY
 def draw_capacitors(drawing, y_base, x_start, devices, trunk_x, trunk_points):
     rows = [row.split() for row in CAPACITORS]
-    nets = sorted({devices[name].drain for row in rows for name in row if name != "dummy"})
-    unit = next(devices[name] for row in rows for name in row if name != "dummy")
+    units = [devices[name] for row in rows for name in row if name != "dummy"]
+    nets = sorted({unit.drain for unit in units})
+    bottom = {unit.source for unit in units}
+    if len({(unit.w, unit.l) for unit in units}) != 1 or len(nets) != 2 or len(bottom) != 1:
+        stop("the capacitor array takes units of one size, two top plate nets and one bottom plate net")
+    bottom = bottom.pop()
+    if bottom not in trunk_x:
+        stop(f"no trunk for the capacitors' bottom plate net {bottom}")
+    unit = units[0]
     cell, footprint = drawing.pcell("cmim", unit.w, unit.l, 1)
     w, l = microns(unit.w), microns(unit.l)
     margin = 6.0
@@ -608,11 +517,12 @@ def draw_capacitors(drawing, y_base, x_start, devices, trunk_x, trunk_points):
     x_end = x_start + len(rows[0]) * (w + CAP_GAP) - CAP_GAP
     y_end = y0 + len(rows) * (l + CAP_GAP) - CAP_GAP
 
-    # bottom plate
+    # One Metal5 sheet is the bottom plate of every unit, dummies too. It joins the trunk
+    # of the plates' net on the left: VDD, which R0, RK and VG follow.
     drawing.box("metal5", x_start - 0.6, y0 - margin + 1.0, x_end + 0.6, y_end + margin - 1.0)
-    drawing.box("metal5", trunk_x["VSS"] - 0.5, y0 - margin + 1.0, x_start, y0 - margin + 3.0)
-    drawing.square("via4", trunk_x["VSS"], y0 - margin + 2.0, 0.095)
-    trunk_points["VSS"].append(y0 - margin + 2.0)
+    drawing.box("metal5", trunk_x[bottom] - 0.5, y0 - margin + 1.0, x_start, y0 - margin + 3.0)
+    drawing.square("via4", trunk_x[bottom], y0 - margin + 2.0, 0.095)
+    trunk_points.setdefault(bottom, []).append(y0 - margin + 2.0)
 
     strips = {net: [] for net in nets}
     for row_index, row in enumerate(rows):
@@ -651,7 +561,8 @@ def draw_capacitors(drawing, y_base, x_start, devices, trunk_x, trunk_points):
 
 # TOP
 def main(output):
-    devices = flat_devices()
+    devices, ports = read_netlist()
+    check_placement(devices)
     uses = net_uses(devices)
     drawing = Drawing()
 
@@ -659,18 +570,11 @@ def main(output):
     x_start = 1.0 + len(TRUNKS) * TRUNK_PITCH + 3.0
     trunk_points = {}
 
-    placed = set()
     y = 0.0
     width = 0.0
     for kind, items, tracks in ROWS:
-        for token in items.split():
-            placed.update(name for name in token.split("+") if name in devices)
         y, x_end = draw_row(drawing, kind, items, tracks, y, x_start, devices, uses, trunk_x, trunk_points)
         width = max(width, x_end)
-    placed.update(name for row in CAPACITORS for name in row.split() if name in devices)
-    missing = sorted(set(devices) - placed)
-    if missing:
-        raise SystemExit("devices not placed: " + " ".join(missing))
     y, x_end = draw_capacitors(drawing, y, x_start, devices, trunk_x, trunk_points)
     width = max(width, x_end)
 
@@ -678,9 +582,9 @@ def main(output):
     for net, points in trunk_points.items():
         x = trunk_x[net]
         drawing.box("metal4", x - 0.2, min(points) - 0.3, x + 0.2, max(points) + 0.3)
-    for port in PORTS:
+    for port in ports:
         if port not in trunk_points:
-            raise SystemExit(f"port {port} has no trunk")
+            stop(f"port {port} has no trunk")
         x, y_pin = trunk_x[port], min(trunk_points[port])
         drawing.box("metal4_pin", x - 0.2, y_pin - 0.3, x + 0.2, y_pin + 0.3)
         drawing.label("metal4_label", port, x, y_pin)
