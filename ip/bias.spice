@@ -26,22 +26,70 @@ XCASCODE_1 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.1
 XCASCODE_2 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCASCODE_3 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* PMOS diode of DAC units, four in parallel each
-XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ IBIAS/16 each, so a 1u/40u DAC unit gives IBIAS/64
-XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_03 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_04 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_05 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_06 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_07 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_08 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_09 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_10 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_11 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_12 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_13 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_14 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_15 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* PMOS diode of DAC units, sixty-four
+XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as a DAC unit, IBIAS/64 each
+XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_03 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_04 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_05 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_06 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_07 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_08 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_09 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_10 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_11 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_12 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_13 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_14 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_15 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_16 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_17 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_18 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_19 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_20 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_21 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_22 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_23 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_24 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_25 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_26 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_27 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_28 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_29 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_30 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_31 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_32 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_33 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_34 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_35 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_36 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_37 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_38 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_39 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_40 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_41 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_42 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_43 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_44 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_45 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_46 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_47 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_48 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_49 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_50 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_51 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_52 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_53 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_54 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_55 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_56 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_57 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_58 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_59 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_60 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_61 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_62 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XPREF_63 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias

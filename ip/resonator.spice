@@ -1,4 +1,4 @@
-.subckt resonator VDD VSS INNA OUTA OUTB IT ICONV VG NB
+.subckt resonator VDD VSS IN OUTA OUTB IT ICONV VG NB
 
 * I_T REFERENCE
 * Seven cascoded units and the shift branch XPS-XNS carry I_T. The bottom units sit at
@@ -56,6 +56,16 @@ XNB0C1 INPB IT NB0L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2
 XNB01 NB0L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNB0C2 INPB IT NB0L2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNB02 NB0L2 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNYC1 INNA IT NYL1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; minus input of A, 5 units, balances IN
+XNY1 NYL1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNYC2 INNA IT NYL2 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNY2 NYL2 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNYC3 INNA IT NYL3 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNY3 NYL3 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNYC4 INNA IT NYL4 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNY4 NYL4 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNYC5 INNA IT NYL5 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XNY5 NYL5 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PSEUDO-GROUND R0
 * XR2 runs at 1/48 of the current density of XR1, so R0 sits about UT ln 48 below VDD.
