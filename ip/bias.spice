@@ -14,19 +14,16 @@ XDIODE_HIGH_1 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=
 XDIODE_HIGH_2 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDIODE_HIGH_3 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* full-current cascoded copy
+* half-current cascoded copy
 * Its shot noise and that of the PREF diodes reach every copy of I_T, relative to the
-* current that they carry, so the copy takes all of IBIAS rather than a quarter.
-XMIRROR_0 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as the four input units
+* current that they carry, so the copy takes half of IBIAS rather than a quarter. With
+* all of IBIAS the channel's operating point no longer converged at slow_cold.
+XMIRROR_0 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ each as an input unit
 XMIRROR_1 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIRROR_2 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMIRROR_3 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCASCODE_0 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density as DIODE_HIGH
 XCASCODE_1 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCASCODE_2 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCASCODE_3 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* PMOS diode of DAC units, sixty-four
+* PMOS diode of DAC units, thirty-two
 XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as a DAC unit, IBIAS/64 each
 XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,37 +56,5 @@ XPREF_28 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd
 XPREF_29 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_30 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_31 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_32 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_33 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_34 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_35 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_36 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_37 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_38 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_39 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_40 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_41 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_42 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_43 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_44 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_45 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_46 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_47 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_48 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_49 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_50 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_51 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_52 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_53 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_54 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_55 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_56 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_57 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_58 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_59 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_60 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_61 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_62 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_63 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias
