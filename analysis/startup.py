@@ -6,15 +6,15 @@ from pathlib import Path
 from trim.ngspice import BenchFiles, SimulationError, prepare_run_dir, run_batch
 from trim.search import run_command
 
-CASES = tuple(range(1, 8))
+CASES = tuple(range(1, 13))
 CASE_BODY = Path(__file__).resolve().parent.parent / "benches" / "startup_case.inc"
 SETTLE_PATTERN = re.compile(r"^settle_case_ms = (\S+)$")
 VERDICT_PATTERN = re.compile(r"not judged|dead operating point")
 
 
 # CASE DECKS
-# Each case is its own ngspice run of one thread, and the seven run side by side: as one
-# deck the cases took 21 to 30 minutes a corner, against the sign-off's 30 minutes a run.
+# Each case is its own ngspice run of one thread, and all cases run side by side: as one
+# deck the first seven took 21 to 30 minutes a corner, against the sign-off's 30 minutes a run.
 
 def case_deck(files: BenchFiles, case: int) -> Path:
     lines = [

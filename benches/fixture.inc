@@ -1,7 +1,7 @@
 * expects .param code ipk fsig, and vdd from the corner
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)}
 .param b3={floor(code/8)-2*floor(code/16)} b4={floor(code/16)-2*floor(code/32)}
-.param vstart={vdd} tramp=10u late=0 acin=1 acsupply=0
+.param vstart={vdd} tramp=10u late=0 bias_ramp=0 acin=1 acsupply=0
 
 * SUPPLIES
 * vdut feeds the channel and its bias current. A power-up bench sets vstart=0, so the
@@ -18,8 +18,9 @@ Rpre iin vpre 1G
 Cpre iin vpre 2p
 Iin vpre iin dc 0 ac {acin} sin(0 {ipk} {fsig})
 
-* BIAS GENERATOR: 20 nA PTAT through 1 GOhm || 0.2 pF, from time late on
-Bbias vdut ibias I=20n*(temper+273.15)/300.15*(time >= {late})
+* BIAS GENERATOR: 20 nA PTAT through 1 GOhm || 0.2 pF, from time late on, rising over bias_ramp
+* At bias_ramp=0 the ternary keeps the step and never evaluates the division.
+Bbias vdut ibias I=20n*(temper+273.15)/300.15*(time >= {late})*({bias_ramp} > 0 ? min(1, (time - {late})/{bias_ramp}) : 1)
 Rbias vdut ibias 1G
 Cbias vdut ibias 0.2p
 

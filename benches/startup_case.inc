@@ -1,7 +1,19 @@
-* expects the channel, the fixture and .param case (1 to 7)
-.param vcap=0
+* expects the channel, the fixture and .param case (1 to 12)
+.param vcap_a=0 vcap_b=0 hold=0 release=2m
 .csparam case_number={case}
-.ic v(xdut.xcore.xa_cap)={vcap} v(xdut.xcore.xb_cap)={vcap}
+.csparam release_time={release}
+
+* CAPACITOR HOLD
+* Each capacitor is held at its start voltage through 100 Ohm until release, then let go
+* within 1 us. A hold by .ic fails where the held operating point does not converge (case 10
+* at slow_cold, case 4 at fast_hot): ngspice falls back to a transient op that ignores .ic,
+* and case 10 started with A at 0.22 V instead of 1.08 V. The hold elements act through that
+* fallback too. The state that the fallback leaves takes about 1.1 ms to settle under the
+* hold (case 10 at slow_cold), so the hold lasts 2 ms and its last 0.5 ms is checked. The
+* hold also takes in the trim register's 1 us power-up edge, which the op does not see.
+Vrelease held 0 pwl(0 1 {release} 1 {release+1u} 0)
+Bhold_a xdut.xcore.xa_cap 0 I={hold}*v(held)*(v(xdut.xcore.xa_cap) - {vcap_a})
+Bhold_b xdut.xcore.xb_cap 0 I={hold}*v(held)*(v(xdut.xcore.xb_cap) - {vcap_b})
 
 * Backward Euler. The second-order Gear predictor overshoots where a high clamp switches,
 * the PSP devices return NaN, and ngspice stops with "timestep too small". At a 1 us step
@@ -36,20 +48,33 @@ set iout_carrier = $&carrier_out
 set supply = $&supply_now
 
 * CASE
-* The transient starts from an operating point with both capacitors held at the start
-* voltage. 1 to 5: supply held, capacitors from VSS to VDD. 6: unpowered, supply ramp
-* over 1 ms. 7: bias current 1 ms late.
+* Capacitor starts hold for the full 2 ms and count from the release. 1 to 5: supply held,
+* both capacitors from VSS to VDD. 8 and 9: A at VSS, B 1.0 and 1.4 UT above its operating
+* point, at or under the trip of its high clamp, while A's k pair pulls the shared RK down.
+* 10: A at VDD, B at VSS.
+* Event starts hold both capacitors at VSS for 1 us only and count from time 0. 6: unpowered,
+* supply ramp over 1 ms. 7: bias current 1 ms late. 11 and 12: as 7, the bias rising over
+* 0.1 ms and 3 ms. An unbiased channel costs several times the simulation time of a biased
+* one, so these do not wait out the long hold.
 * The maximum step is 1 us, a quarter of the conveyor loop's time constant (crossover
 * near 40 kHz with the preamplifier). At 10 us the late-bias case stops with "timestep
 * too small" while capacitor A falls 0.7 V within 50 us.
 set case = "$&case_number"
+let origin = release_time
+let start_a = 0
+let start_b = 0
 alterparam vstart = $supply
 alterparam tramp = 10u
 alterparam late = 0
-alterparam vcap = 0
+alterparam bias_ramp = 0
+alterparam hold = 10m
 if $case le 5
-  let start = ($case - 1)/4*$supply
-  alterparam vcap = $&start
+  let start_a = ($case - 1)/4*$supply
+  let start_b = start_a
+end
+if ($case eq 6) or ($case eq 7) or ($case ge 11)
+  let origin = 0
+  alterparam release = 1u
 end
 if $case eq 6
   alterparam vstart = 0
@@ -58,16 +83,64 @@ end
 if $case eq 7
   alterparam late = 1m
 end
+if $case eq 8
+  let start_b = cap_b + 1.0*ut
+end
+if $case eq 9
+  let start_b = cap_b + 1.4*ut
+end
+if $case eq 10
+  let start_a = $supply
+end
+if $case eq 11
+  alterparam late = 1m
+  alterparam bias_ramp = 0.1m
+end
+if $case eq 12
+  alterparam late = 1m
+  alterparam bias_ramp = 3m
+end
+alterparam vcap_a = $&start_a
+alterparam vcap_b = $&start_b
+let end_time = origin + 22m
+set cap_a_start = $&start_a
+set cap_b_start = $&start_b
+set origin = $&origin
+set end_time = $&end_time
 reset
 
 * A run that makes no plot leaves this empty one current, so it reads as stopped.
 setplot new
 let stop = 0
 save v(xdut.xcore.xa_cap) v(xdut.xcore.xb_cap) i(vmeas)
-tran 10u 22m 0 1u
+tran 10u $end_time 0 1u
+write startup_case{$case}.raw
 let stop = time[length(time)-1]
-if stop lt 21.99e-3
+let stop_needed = $end_time - 10u
+if stop lt stop_needed
   echo "case $case stops early at $&stop s, not judged"
+  quit 1
+end
+
+* START
+* The capacitors must sit at their start voltages when they are let go, and IOUT must
+* have held still within its window's tolerance over the last 0.5 ms of the hold.
+let count = length(time)
+let index = vector(count)
+let first = vecmin(index + count*(time lt $origin))
+let steady_from = $origin - 0.5m
+let steady = vecmin(index + count*(time lt steady_from))
+let drift = abs(i(vmeas)[first] - i(vmeas)[steady])
+let let_go = time[first]
+let cap_a_go = v(xdut.xcore.xa_cap)[first]
+let cap_b_go = v(xdut.xcore.xb_cap)[first]
+echo "case $case lets go at $&let_go s with A at $&cap_a_go V and B at $&cap_b_go V"
+if (abs(cap_a_go - $cap_a_start) gt 1m) or (abs(cap_b_go - $cap_b_start) gt 1m)
+  echo "case $case starts away from A at $cap_a_start V and B at $cap_b_start V, not judged"
+  quit 1
+end
+if drift gt 0.02*$iout_carrier
+  echo "case $case moves IOUT by $&drift A in the last 0.5 ms of its hold, not judged"
   quit 1
 end
 
@@ -78,11 +151,10 @@ let err_o = abs(i(vmeas) - $iout_op) - 0.02*$iout_carrier
 let err = err_a
 let err = (err_b gt err)*err_b + (err_b le err)*err
 let err = (err_o gt err)*err_o + (err_o le err)*err
+let err = (time ge $origin)*err - (time lt $origin)
 
 * LAST EXIT FROM THE WINDOW
 * Found from the samples rather than by meas, which keeps an old value when it fails.
-let count = length(err)
-let index = vector(count)
 let last = vecmax((err gt 0)*index)
 if err[count-1] gt 0
   echo "case $case does not settle by the end of the run, not judged"
@@ -91,7 +163,7 @@ end
 let settle_case = 0
 if err[last] gt 0
   let after = last + 1
-  let settle_case = 1e3*(time[last] + (time[after] - time[last])*err[last]/(err[last] - err[after]))
+  let settle_case = 1e3*(time[last] + (time[after] - time[last])*err[last]/(err[last] - err[after]) - $origin)
 end
 echo "settle_case_ms = $&settle_case"
 .endc

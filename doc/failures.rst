@@ -728,3 +728,63 @@ as seven ngspice runs of one thread each from the command bench analysis/startup
 each printing its own settling time, and the bench prints the worst. At slow_cold it gives
 the same 5.80 ms as the single deck, in 6 min 46 s (``signoff sim signoff/wailog.toml
 startup --corner slow_cold`` on the working tree of 9ff913c).
+
+Supply ripple through the capacitors' return
+--------------------------------------------
+With the integrator capacitors on VSS, R0, RK and VG follow VDD and the capacitor
+voltages do not, so a supply step moves every pseudo-voltage by v/UT. The psr bench
+measured 959 pA per mV at tt (schematic, on 4ddfce7 with the bench added), 30 times the
+row. With the capacitors returned to VDD it fell to 6.9, 6.7 and 7.4 pA per mV at tt,
+slow_cold and fast_hot (schematic, on 27320d6), and the dr and thd benches did not move.
+The capacitors now return to R0, the pseudo-ground that VG and RK follow, which also takes
+the noise of the R0 reference out of every carrier (below).
+
+Dynamic range levers
+--------------------
+Each lever was measured with the dr bench at one corner and make noise-budget, on the
+schematic core at tt unless named. The starting point, with the noise groups matched to
+every device and the bias generator's shot noise in the fixture (4ddfce7 with those
+changes), was 37.49 / 37.23 / 37.64 dB on the schematic and 37.69 / 37.41 / 37.94 dB on
+the extraction at tt / slow_cold / fast_hot. The capacitor side held 33 %, the k pairs'
+diodes 13 %, the R0 and k references 13 %, the bias block and DAC 11 %.
+
+- Conveyor onto INNA without the five balancing copies: 37.49 to 38.11 dB, but THD rose
+  from 0.14 % to 0.73 % (schematic, tt) and to 0.66 % on the extraction. The signal then
+  passes A's discharge mirror on 2.4 units instead of 5, at twice the modulation.
+  Taken back.
+- The bias block's copy of IBIAS at full current with the PREF diode as sixty-four DAC
+  units: +0.29 dB in that configuration. PREF units 4u wide instead gave I_T 20 % high
+  (the width effect in the failure note above), and with the original node A, the full
+  copy lost the operating point at slow_cold on both views. Kept at half of IBIAS
+  with thirty-two units, which converges at every corner.
+- B-to-A gyrator and damping drains straight onto IN, no fold, with four (three) sink
+  units on IN and three (two) on INNA: 38.30 (38.74) dB and THD 0.24 (0.44) % at tt, but
+  at fast_hot the G* drains sit only 3.97 UT under their sources, because the V_SG of
+  XA.XT1 is about 0.11 V there, and THD reached 1.61 %. Taken back.
+- Capacitors on R0 rather than VDD: the references' share fell from 17.6 % to 0.1 %, and
+  dr rose 0.9 dB (38.74 to 39.66 dB in the variant above, 38.39 to 39.26 dB with the
+  conveyor on INNA, 37.49 to 38.15 dB with node A as drawn). psr stays at 5.6 pA per mV.
+  Kept.
+- A larger m, the conveyor's ratio 5 to 4 (a quarter unit beside M3, or one M2 unit
+  less) with 5.5 balancing units: 40.20 dB at fast_hot on the extraction, but at tt and
+  slow_cold neither the operating point nor the 24 ms power-up of the idd bench
+  completes (timestep too small at IIN after 1.7 ms). Taken back.
+- VG filtered, XT8 on a filtered gate line, and no discharge mirror were not tried. A
+  filter with its corner at 100 Hz slews at UT over its time constant, so a 0.5 V
+  start takes about 31 ms against the 20 ms start-up row, and XPG with its I_G copies now
+  holds about 4 % of the noise.
+
+With the kept changes dr is 38.47 / 38.25 / 38.65 dB on the extraction (make
+noise-budget on 98b428b), 0.84 dB up at the worst corner and 1.75 dB short of the row.
+The core's own devices (capacitor side and k-pair diodes) now carry 55 % of the noise.
+The row stays open with its best figure.
+
+What 46 dB would need
+---------------------
+From that budget the core's own shot noise alone allows about 41 dB at this m and 12 pF.
+At fixed f0 the capacitance and every current scale together, and dr grows with the
+square root of the scale, so 46 dB needs the other 45 % removed and the scale raised
+about 3.2 times: 39 pF a capacitor (about 26,000 um2 of MIM each, against 8,000 now) and
+roughly 1.1 uA of supply current, twice the specification's 0.5 uA. A larger m is the
+other way, about 0.8 dB for each 10 %, bounded by THD and by the class-A limit of the
+k pairs.
