@@ -3,6 +3,11 @@ Wailog supply current bench: mean VDD current after power-up
 .param code=16 ipk=0 fsig=1k
 .include $ROOT/benches/fixture.inc
 
+* Backward Euler, as in the start-up deck. The capacitors return to R0 and rise with the
+* supply, so the power-up passes through the high clamps, where the second-order Gear
+* predictor stops with "timestep too small".
+.option maxord=1
+
 .control
 set num_threads=1
 

@@ -102,7 +102,11 @@ if $case eq 12
 end
 alterparam vcap_a = $&start_a
 alterparam vcap_b = $&start_b
-let end_time = origin + 22m
+* Each case runs 14 ms past its origin, twice its slowest settling time, so the twelve
+* cases of the three corners, which the sign-off runs at once, end within its 30 minutes.
+* A case still outside its window at the end is not judged, so none can pass between
+* 14 ms and the row's 20 ms.
+let end_time = origin + 14m
 set cap_a_start = $&start_a
 set cap_b_start = $&start_b
 set origin = $&origin

@@ -534,3 +534,82 @@ The reviewer found sound: the NRL level (5.8 UT at ff and 70 C, 20 to 22 UT at s
 6.8, phase margin 61 to 105 degrees), the folded cascodes (no loop, fold pole near
 200 kHz, headroom to the class-A limit, consistent signs at every input), the systematic
 side of the halo stack and Q as a unit ratio.
+
+Review of the corners and the drawn core
+----------------------------------------
+
+The channel after the corners were closed and the core drawn was read as netlists and
+waveforms, with a full sign-off run, a supply-rejection run at every corner, a Fourier
+analysis of the THD waveform, a second mismatch draw and seeded noisy trim sweeps. The
+cases it found, and what covers each now:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - Supply ripple reached IOUT, 0.64 to 0.95 nA per mV near f0, because R0, RK and
+       VG follow VDD while the integrator capacitors returned to VSS.
+     - serious
+     - The capacitors return to R0, the pseudo-ground that VG and RK follow. The greatest
+       IOUT per mV from 100 Hz to 10 kHz is now PSR_FIGURES on the extraction.
+     - The psr bench and its row, at most 30 pA per mV at every corner; startup with the
+       new return.
+   * - D2
+     - The noise groups missed the stacked discharge units and several followers, and the
+       extraction shows the core as one group. The bias generator was noiseless.
+     - moderate
+     - Every device of the schematic core falls in a named group ("other" is 0.0 %), plain
+       and kit resistors are counted, and the fixture gives the bias generator the shot
+       noise of its 20 nA.
+     - make noise-budget (doc/noise_budget.rst), which runs dr on the schematic and the
+       drawn core at the three corners.
+   * - D3
+     - Node A carries dc that carries no signal, and reference, DAC and bias noise reach
+       every pseudo-voltage.
+     - serious
+     - Each lever was measured and kept or taken back (failure notes, "Dynamic range
+       levers"). Kept: the capacitors on R0, which removes the R0 reference's noise.
+       Taken back: the conveyor on INNA (THD 0.73 %), the gyrator drains on IN (G* out
+       of saturation at fast_hot), the conveyor ratio 4 (no operating point at tt and
+       slow_cold) and a larger copy in the bias block (operating points lost at
+       slow_cold). dr is DR_FIGURES, so
+       the row stays open.
+     - dr at every corner on the extraction; make noise-budget.
+   * - D4
+     - No start-up case was asymmetric and no bias ramp was run.
+     - moderate
+     - Five cases added: A at VSS with B 1.0 and 1.4 UT above its operating point, A at
+       VDD with B at VSS, and the bias ramped over 0.1 ms and 3 ms. None hangs, so no RK
+       follower was needed. The starts are now held by sources that let go after 2 ms,
+       because ngspice's transient op ignores .ic and several cases had started
+       elsewhere than they claimed.
+     - startup at every corner, twelve cases (STARTUP_FIGURES).
+   * - D5
+     - The next channel's input is biased by a fixed 5.16 nA.
+     - moderate
+     - Not built in this cut.
+     - Open.
+   * - D6
+     - The trim places the centre by a three-point parabola, which errs by up to 4.8 % at
+       0.1 dB rms of tester noise.
+     - serious
+     - Not built in this cut.
+     - Open.
+   * - D7
+     - IBIAS leaves the chip's bias generator about 0.38 V at slow_cold.
+     - moderate
+     - Not built in this cut.
+     - Open.
+   * - D8
+     - THD's second harmonic is about 15 times abstol.
+     - minor
+     - The thd deck was run once at tt with abstol 1e-13 on the extracted core of
+       98b428b, whose core is today's (a copy of the bench's deck, 2 min 22 s): 0.3251 % against 0.3284 % at
+       1e-12, so the figure moves by 1 % of itself. The run did not stop.
+     - Recorded here; abstol stays at 1e-12 for the transients of the start-up bench.

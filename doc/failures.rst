@@ -754,9 +754,13 @@ diodes 13 %, the R0 and k references 13 %, the bias block and DAC 11 %.
   Taken back.
 - The bias block's copy of IBIAS at full current with the PREF diode as sixty-four DAC
   units: +0.29 dB in that configuration. PREF units 4u wide instead gave I_T 20 % high
-  (the width effect in the failure note above), and with the original node A, the full
-  copy lost the operating point at slow_cold on both views. Kept at half of IBIAS
-  with thirty-two units, which converges at every corner.
+  (the width effect in the failure note above). With node A as drawn the full copy lost
+  the operating point at slow_cold, and a copy at half of IBIAS with thirty-two units,
+  +0.2 dB, passed the dr bench at every corner but failed in the full run on 24e58d4:
+  the operating point of the trim bench at slow_cold and in 10 of its 30 mismatch
+  samples, and the transients of main and thd at slow_cold ("timestep too small" at
+  IIN). With the original bias block and the same core, main, thd and trim pass at
+  slow_cold for the capacitors on R0, VDD or VSS alike. Taken back.
 - B-to-A gyrator and damping drains straight onto IN, no fold, with four (three) sink
   units on IN and three (two) on INNA: 38.30 (38.74) dB and THD 0.24 (0.44) % at tt, but
   at fast_hot the G* drains sit only 3.97 UT under their sources, because the V_SG of
@@ -788,3 +792,22 @@ about 3.2 times: 39 pF a capacitor (about 26,000 um2 of MIM each, against 8,000 
 roughly 1.1 uA of supply current, twice the specification's 0.5 uA. A larger m is the
 other way, about 0.8 dB for each 10 %, bounded by THD and by the class-A limit of the
 k pairs.
+
+Carrier B under mismatch
+------------------------
+carrier_b leaves its window in some mismatch samples at tt, because node A's dc balance
+multiplies the discharge mirrors' error into B's gyrator carrier. Three attempts:
+
+- The halo stacks became series stacks of four 1u/10u units (review case V3). The mirror
+  ratio spreads 1.7 % and 2.0 %, and 3 of 30 samples still fall up to 0.03 UT under the
+  window.
+- The conveyor onto INNA without the balancing copies halves that sensitivity, but THD
+  rose to 0.73 % at tt (dynamic range levers above), so it was taken back.
+- A quarter unit more on the fold's bottoms moved the nominal carrier from -1.372 to
+  -1.279 UT at tt (schematic). Of the first eight samples of ``signoff sim
+  signoff/wailog.toml dr --schematic --corner tt --samples 30 --seed 1`` on that netlist,
+  one sat at -1.088 UT, over the window's top, so the spread of about 0.2 UT each side
+  exceeds the window and centring cannot close it. Taken back. The run was stopped after
+  eight samples to free the machine for the full run.
+
+The item stays open until the mirrors' error reaches B's carrier with less gain.

@@ -14,17 +14,12 @@ XDIODE_HIGH_1 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=
 XDIODE_HIGH_2 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XDIODE_HIGH_3 IBIAS IBIAS diode_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* half-current cascoded copy
-* Its shot noise and that of the PREF diodes reach every copy of I_T, relative to the
-* current that they carry, so the copy takes half of IBIAS rather than a quarter. With
-* all of IBIAS the channel's operating point no longer converged at slow_cold.
-XMIRROR_0 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ each as an input unit
-XMIRROR_1 mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCASCODE_0 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density as DIODE_HIGH
-XCASCODE_1 PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* quarter-current cascoded copy
+XMIRROR mirror_mid diode_mid VSS VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ one of four input units
+XCASCODE PREF IBIAS mirror_mid VSS sg13_lv_nmos w=0.3u l=100u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ same density as DIODE_HIGH
 
-* PMOS diode of DAC units, thirty-two
-XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as a DAC unit, IBIAS/64 each
+* PMOS diode of DAC units
+XPREF_00 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ trim_dac unit, 16 of them give IBIAS/64 each
 XPREF_01 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_02 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_03 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -40,21 +35,5 @@ XPREF_12 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd
 XPREF_13 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_14 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XPREF_15 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_16 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_17 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_18 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_19 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_20 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_21 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_22 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_23 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_24 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_25 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_26 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_27 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_28 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_29 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_30 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XPREF_31 PREF PREF VDD VDD sg13_lv_pmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends bias
