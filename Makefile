@@ -52,17 +52,21 @@ plots: setup
 # ip/resonator.spice and ip/integrator.spice. doc/resonator_layout.png is
 # generated from that GDS by layout-png and committed; the GDS never is.
 PDK_ROOT ?= /opt/pdk
-KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes its modules to the temporary folder under fixed names,
+# so two layouts drawn at once (the planted faults are built side by side) collide there.
+# Each checkout draws with a temporary folder of its own.
+KLAYOUT = TMPDIR=$(CURDIR)/build/klayout-tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs
 
 # The old GDS goes first, so a script that stops leaves none for the checks to read.
 layout:
-	mkdir -p build/layout
+	mkdir -p build/layout build/klayout-tmp
 	rm -f build/layout/resonator.gds
 	$(KLAYOUT) -rd output=build/layout/resonator.gds -r layout/resonator.py
 	test -s build/layout/resonator.gds
 
 layout-png: layout
+	mkdir -p build/klayout-tmp
 	$(KLAYOUT) -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png -r layout/render.py
 
 # The kit's own LVS on the same GDS. run_lvs.py exits 0 on a mismatch too, so its log decides.

@@ -5,13 +5,13 @@
 
 * CAPACITOR HOLD
 * Each capacitor is held at its start voltage through 100 Ohm until release, then let go
-* within 1 us. A hold by .ic fails where the held operating point does not converge (case 10
+* over 20 us. A release within 1 us stopped case 4 at tt with "timestep too small". A hold by .ic fails where the held operating point does not converge (case 10
 * at slow_cold, case 4 at fast_hot): ngspice falls back to a transient op that ignores .ic,
 * and case 10 started with A at 0.22 V instead of 1.08 V. The hold elements act through that
 * fallback too. The state that the fallback leaves takes about 1.1 ms to settle under the
 * hold (case 10 at slow_cold), so the hold lasts 2 ms and its last 0.5 ms is checked. The
 * hold also takes in the trim register's 1 us power-up edge, which the op does not see.
-Vrelease held 0 pwl(0 1 {release} 1 {release+1u} 0)
+Vrelease held 0 pwl(0 1 {release} 1 {release+20u} 0)
 Bhold_a xdut.xcore.xa_cap 0 I={hold}*v(held)*(v(xdut.xcore.xa_cap) - {vcap_a})
 Bhold_b xdut.xcore.xb_cap 0 I={hold}*v(held)*(v(xdut.xcore.xb_cap) - {vcap_b})
 
@@ -102,8 +102,9 @@ if $case eq 12
 end
 alterparam vcap_a = $&start_a
 alterparam vcap_b = $&start_b
-* Each case runs 14 ms past its origin, twice its slowest settling time, so the twelve
-* cases of the three corners, which the sign-off runs at once, end within its 30 minutes.
+* Each case runs 14 ms past its origin, well past the slowest settling time (8.3 ms, case
+* 12 at slow_cold), so the twelve cases of the three corners, which the sign-off runs at
+* once, end within its 30 minutes.
 * A case still outside its window at the end is not judged, so none can pass between
 * 14 ms and the row's 20 ms.
 let end_time = origin + 14m
