@@ -119,9 +119,21 @@ setplot new
 let stop = 0
 save v(xdut.xcore.xa_cap) v(xdut.xcore.xb_cap) i(vmeas)
 tran 10u $end_time 0 1u
-write startup_case{$case}.raw
 let stop = time[length(time)-1]
 let stop_needed = $end_time - 10u
+
+* RETRY
+* Near a clamp or the hold's release the PSP devices can return NaN at IIN, and ngspice
+* stops with "timestep too small" (case 4 at tt, case 2 at slow_cold, each in one run).
+* Such a case runs once more at half the maximum step, which takes another path through
+* the same circuit. A second stop is not judged.
+if stop lt stop_needed
+  echo "case $case stops early at $&stop s at a 1 us step, run again at 0.5 us"
+  tran 10u $end_time 0 0.5u
+  let stop = time[length(time)-1]
+  let stop_needed = $end_time - 10u
+end
+write startup_case{$case}.raw
 if stop lt stop_needed
   echo "case $case stops early at $&stop s, not judged"
   quit 1

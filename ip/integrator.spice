@@ -29,6 +29,8 @@ XT6_2 T6S2 DG T6S3 VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XT6_3 T6S3 DG VSS VSS sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CAPACITOR
+* The bottom plates return to R0, which VG and RK follow, so supply ripple moves the
+* capacitor with every pseudo-voltage.
 XC1 CAP R0 cap_cmim w=32u l=62.5u    ; 4 x 3 pF units for the common-centroid layout, 12 pF for the noise
 XC2 CAP R0 cap_cmim w=32u l=62.5u
 XC3 CAP R0 cap_cmim w=32u l=62.5u

@@ -69,8 +69,9 @@ XNY5 NYL5 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PSEUDO-GROUND R0
 * XR2 runs at 1/48 of the current density of XR1, so R0 sits about UT ln 48 below VDD.
-* Only headroom depends on it, so the widths need not be units. Its noise moves every
-* carrier, so it runs at 12 units in all.
+* Only headroom depends on it, so the widths need not be units. The integrator capacitors
+* return to R0, so its noise moves them with VG and RK and reaches no carrier. It ran at
+* 12 units for that noise while they returned to VSS.
 XR1 VB VB VDD VDD sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNR1C1 VB IT NR1L1 VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNR11 NR1L1 NB VSS VSS sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
