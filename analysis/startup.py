@@ -11,6 +11,10 @@ CASE_BODY = Path(__file__).resolve().parent.parent / "benches" / "startup_case.i
 SETTLE_PATTERN = re.compile(r"^settle_case_ms = (\S+)$")
 VERDICT_PATTERN = re.compile(r"not judged|dead operating point")
 
+# The deck runs a case that stops with "timestep too small" once more and refuses it if
+# that run stops too, so the first stop's message is not the case's failure.
+RETRY_PATTERN = re.compile(r"^tran simulation\(s\) aborted$")
+
 
 # CASE DECKS
 # Each case is its own ngspice run of one thread, and all cases run side by side: as one
@@ -35,7 +39,7 @@ def case_deck(files: BenchFiles, case: int) -> Path:
 def run_case(files: BenchFiles, case: int) -> float:
     deck = case_deck(files, case)
     try:
-        lines = run_batch(deck, files.temperature)
+        lines = run_batch(deck, files.temperature, tolerated=RETRY_PATTERN)
     except SimulationError as error:
         log = deck.with_suffix(".log")
         verdicts = [line.strip() for line in log.read_text(errors="replace").splitlines()

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from analysis.startup import CASE_BODY, CASES, case_deck, settle_time, startup_figures
+from analysis.startup import CASE_BODY, CASES, RETRY_PATTERN, case_deck, settle_time, startup_figures
 from trim.ngspice import BenchFiles, SimulationError, run_batch
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -137,3 +137,9 @@ def test_bias_generator_step_and_ramp(tmp_path, late, ramp, expected):
     for name, fraction in expected.items():
         value = measured(lines, "v\\(ibias\\)" if name == "op" else name)
         assert value == pytest.approx(fraction * 20e-9, abs=1e-12), name
+
+
+def test_only_the_retried_stop_is_tolerated():
+    assert RETRY_PATTERN.search("tran simulation(s) aborted")
+    assert not RETRY_PATTERN.search("Error: measure  outa_end  find(AT) : out of interval")
+    assert not RETRY_PATTERN.search("case 2 stops early at 0.002 s, not judged")

@@ -123,13 +123,16 @@ def write_start_nodesets(files: BenchFiles, name: str, temperature=None) -> Path
 
 # BATCH RUN
 
-def run_batch(deck_path: Path, temperature=None) -> list[str]:
+# A deck that runs a stopped transient again and judges the second run itself may pass
+# the messages of the first stop as tolerated, so they are not taken as its failure.
+def run_batch(deck_path: Path, temperature=None, tolerated=None) -> list[str]:
     log_path = deck_path.with_suffix(".log")
     with open(log_path, "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent, env=ngspice_environment(),
                                 stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT, text=True)
     lines = log_path.read_text(errors="replace").splitlines()
-    problems = [line.strip() for line in lines if ERROR_PATTERN.search(line)]
+    problems = [line.strip() for line in lines
+                if ERROR_PATTERN.search(line) and not (tolerated and tolerated.search(line))]
     if result.returncode != 0 or problems:
         reason = problems[0] if problems else f"exit code {result.returncode}"
         raise SimulationError(f"{reason} (see {log_path})")
