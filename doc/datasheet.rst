@@ -4,7 +4,9 @@ Wailog channel datasheet
 Wailog is one channel of a cochlear filter bank for a hearing-aid SoC front end on IHP
 SG13G2. It is a class-A log-domain resonator with a band-pass of Q = 2 at its current
 output. A 5-bit production trim sets its centre to 1.000 kHz within 3 % at every corner,
-and it draws about 0.33 uA from 1.2 V. Channels are meant to be cascaded, each one's IOUT
+and it draws about 0.33 uA from 1.2 V. Its integrator capacitors return to R0, the
+pseudo-ground that every pseudo-voltage follows, so supply ripple reaches the output at
+under 13 pA per mV. Channels are meant to be cascaded, each one's IOUT
 driving the next one's IIN.
 
 The circuit follows the pseudo-voltage formalism of "Analogue VLSI Emulation of the
@@ -96,8 +98,10 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure in this section comes from ``signoff run signoff/wailog.toml`` on commit
-0c3913c (2026-12-21). The channel's rows simulate the transistors, with the resonator core
+Every figure in this section comes from ``signoff run signoff/wailog.toml`` in
+``.ci/run`` on a clean clone of commit f2ada6a (2026-12-21), except the start-up figure at
+slow_cold, which that run left without a value (the README's results) and which comes from
+the start-up bench on 394810c. The channel's rows simulate the transistors, with the resonator core
 from the C-only extraction of its layout and the other blocks from their schematics with
 estimated wire loads. Typical is tt (1.2 V, 27 C), and the least and greatest are over tt,
 slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 70 C). The mismatch lines are 30
@@ -115,37 +119,37 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
      - Limit
      - Source
    * - Centre frequency, untrimmed (code 16)
-     - 945.4
-     - 1052.9
-     - 1212.4
+     - 945.1
+     - 1053.3
+     - 1212.5
      - Hz
      - reported
      - transistors
    * - Centre frequency, untrimmed, mismatch
-     - 966.6
+     - 966.7
      -
-     - 1133.8
+     - 1133.9
      - Hz
      - reported
      - transistors
    * - Centre frequency error after trim
      - 0.16
-     - 0.58
-     - 0.91
+     - 0.63
+     - 0.86
      - %
      - at most 3
      - transistors
    * - Centre frequency error after trim, mismatch
-     - 0.01
+     - 0.00
      -
-     - 1.11
+     - 1.12
      - %
      - at most 3
      - transistors
    * - Trim range under 1 kHz (code 0)
      - 21.0
-     - 32.6
-     - 39.6
+     - 32.7
+     - 39.7
      - %
      - at least 8
      - transistors
@@ -157,9 +161,9 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
      - at least 8
      - transistors
    * - Trim range over 1 kHz (code 31)
-     - 26.3
+     - 26.4
      - 40.8
-     - 60.7
+     - 60.8
      - %
      - at least 8
      - transistors
@@ -179,25 +183,32 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
      - transistors
    * - Selectivity, 1 kHz over 4 kHz (code 16)
      - 13.5
-     - 17.3
+     - 17.4
      - 18.5
      - dB
      - at least 10
      - transistors
    * - THD at f_c, input peak a quarter of the conveyor's bias
-     - 0.30
-     - 0.34
+     - 0.29
+     - 0.33
      - 0.35
      - %
      - at most 1
      - transistors
    * - Dynamic range, 100 Hz to 10 kHz
-     - 37.4
-     - 37.7
-     - 38.0
+     - 38.1
+     - 38.4
+     - 38.6
      - dB
      - at least 40
      - transistors, open
+   * - IOUT per mV of supply ripple, 100 Hz to 10 kHz
+     - 11.7
+     - 12.6
+     - 12.6
+     - pA/mV
+     - at most 30 (own row)
+     - transistors
    * - Supply current, bias included
      -
      - 0.328
@@ -206,23 +217,23 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
      - at most 0.5
      - transistors
    * - Drift of f_c from 0 C to 70 C after a 27 C trim
-     - 0.15
-     - 0.15
-     - 1.68
+     - 0.22
+     - 0.22
+     - 1.67
      - %
      - at most 5
      - transistors
    * - Least phase margin of the feedback loops
-     - 58.7
-     - 59.8
-     - 59.8
+     - 47.6
+     - 48.1
+     - 48.9
      - deg
      - at least 45
      - transistors
-   * - Start-up, worst of seven cases
-     - 3.89
-     - 4.45
-     - 5.80
+   * - Start-up, worst of twelve cases
+     - 5.38
+     - 6.81
+     - 8.28
      - ms
      - at most 20
      - transistors
@@ -236,7 +247,7 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
    * - IOUT dc at code 16
      - 0.002
      - 0.067
-     - 0.390
+     - 0.389
      - nA
      - at most 2.06
      - transistors
@@ -262,9 +273,9 @@ samples at tt with seeds 1 to 30. Model lines come from the Verilog-A model.
      - 2.065 to 2.149
      - transistors
    * - Model centre frequency against the transistors (code 16)
-     - 0.61
-     - 0.61
-     - 1.34
+     - 0.56
+     - 0.56
+     - 1.33
      - %
      - at most 2
      - model
@@ -304,7 +315,7 @@ The model bench takes every parameter from block simulations at the run's corner
 - I_o and the carrier removal from the output mirror alone at the core's levels.
 
 The parameters of the full run, from the model bench's folders of ``signoff run`` on
-0c3913c:
+f2ada6a:
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +335,7 @@ The parameters of the full run, from the model bench's folders of ``signoff run`
      - 28.01
    * - I_T at code 16 (nA)
      - 14.09
-     - 12.75
+     - 12.74
      - 16.34
    * - k
      - 8.234
@@ -341,7 +352,7 @@ The parameters of the full run, from the model bench's folders of ``signoff run`
    * - I_Q / I_T
      - 0.576
      - 0.580
-     - 0.616
+     - 0.615
    * - Leak of B / I_T
      - 0.0035
      - 0.0019
@@ -369,31 +380,31 @@ The parameters of the full run, from the model bench's folders of ``signoff run`
    * - Core tau over k C UT
      - 1.011
      - 1.010
-     - 1.017
+     - 1.018
    * - Model f_c at code 16 (Hz)
      - 1059.3
      - 952.3
      - 1228.6
    * - Transistor f_c at code 16 (Hz)
-     - 1052.9
-     - 945.4
-     - 1212.4
+     - 1053.3
+     - 945.1
+     - 1212.5
    * - Model Q and transistor Q at code 16
-     - 2.122, 2.143
-     - 2.109, 2.124
-     - 1.923, 1.924
+     - 2.124, 2.145
+     - 2.110, 2.126
+     - 1.925, 1.927
    * - Model dynamic range, shot noise only (dB)
      - 41.6
      - 41.4
      - 41.8
 
-The model's dynamic range is about 4 dB above the transistors' 37.4 to 38.0 dB, because the
-model holds no flicker noise and no noise of R0, RK, VG and the bias. The long records
+The model's dynamic range is about 3 dB above the transistors' 38.1 to 38.6 dB, because the
+model holds no flicker noise and no noise of RK, VG and the bias. The long records
 that run on the model (THD against level, every code, drift and 200 trimmed parts) are in
 the model records note, made by ``make records``. The model's THD under the class-A limit
 is integration error and falls with the time step (0.26 %, 0.052 % and 0.013 % at the
 test level with 400, 2000 and 8000 points a period, in scratch runs of the records' THD
-transient on 77ea76a with the parameters of the run on 0c3913c). Near 0.4 of the
+transient on 77ea76a with the parameters of the run on f2ada6a). Near 0.4 of the
 conveyor's bias the THD rises steeply: at that level B's gyrator current swings by its
 whole carrier.
 
@@ -440,23 +451,32 @@ Start-up
 Each integrator has a low clamp, which charges its capacitor from R0 once OUT falls about
 a threshold below it, and a high clamp, which trips about 2 UT above the operating point
 and discharges the capacitor with one unit until OUT is back just above the operating
-point of A. The start-up bench starts the channel with both capacitors at VSS, VDD/4,
-VDD/2, 3VDD/4 and VDD with the supply held, from a 1 ms supply ramp, and with the bias
-1 ms late. Every case settles within 2 % of the live operating point in 4.45 ms at tt, 5.80 ms at
-slow_cold and 3.89 ms at fast_hot (the run on 0c3913c). The start-up deck runs in backward
-Euler with a 1 us maximum step.
+point of A. The start-up bench runs twelve cases at every corner:
+
+- both capacitors at VSS, VDD/4, VDD/2, 3VDD/4 and VDD with the supply held
+- a 1 ms supply ramp, and the bias 1 ms late
+- A at VSS with B 1.0 UT and 1.4 UT above its operating point, and A at VDD with B at VSS
+- the bias ramped from zero over 0.1 ms and over 3 ms
+
+A capacitor start is held through 100 Ohm for 2 ms and counted from its release, because
+ngspice's transient operating point ignores initial conditions. Every case settles within
+2 % of the live operating point, at worst in 6.81 ms at tt, 8.28 ms at slow_cold and
+5.38 ms at fast_hot (the run on f2ada6a; slow_cold from the start-up bench on 394810c). The slowest is the
+3 ms bias ramp. The start-up deck runs in backward Euler with a 1 us maximum step, 14 ms
+past each case's origin.
 
 Layout
 ------
 
 The resonator core is drawn by layout/resonator.py with the kit's PCells and built by
-``make layout``. It measures 310.2 um x 393.4 um with 204 devices. The two 12 pF
+``make layout``, which reads every device from the netlists. It measures 310.0 um x
+393.4 um with 204 devices. The two 12 pF
 capacitors are four units each, interleaved ABBA over BAAB with dummies, and the matched
-PMOS groups are interdigitated in rows with end dummies. ``signoff run
-signoff/resonator.toml`` on 152695a, whose core is that of 0c3913c, ends SIGNOFF PASS: no
-error in the kit's KLayout DRC, an LVS match, a C-only extraction with 2.99 pF of wiring
-capacitance, core_q of 2.14, 2.12 and 1.93 at tt, slow_cold and fast_hot, and the planted
-layout fault caught. Every row of the channel simulates that extraction. The other blocks
+PMOS groups are interdigitated in rows with end dummies. The capacitors'
+bottom plates join R0. ``signoff run signoff/resonator.toml`` in the same ``.ci/run`` on
+f2ada6a ends SIGNOFF PASS: no error in the kit's KLayout DRC, an LVS match, a C-only
+extraction with 3.25 pF of wiring capacitance, core_q of 2.14, 2.12 and 1.93 at tt,
+slow_cold and fast_hot, and the planted layout fault caught. Every row of the channel simulates that extraction. The other blocks
 are simulated from their schematics with estimated wire loads.
 
 .. figure:: resonator_layout.png
@@ -469,32 +489,32 @@ Figures
 .. figure:: plots/response.png
 
    |IOUT/IIN| at codes 0, 16 and 31 at tt, transistors with the extracted core, from the
-   trim bench of the run on 0c3913c.
+   trim bench of the run on f2ada6a.
 
 .. figure:: plots/fc_code.png
 
    Centre frequency against code: the model at tt from ``make records``, and the codes
-   that the trim search measured on the transistors at each corner in the run on 0c3913c.
+   that the trim search measured on the transistors at each corner in the run on f2ada6a.
 
 .. figure:: plots/thd_level.png
 
    THD against input peak at code 16: the model from ``make records``, and the
-   transistors' THD at the test level at each corner in the run on 0c3913c.
+   transistors' THD at the test level at each corner in the run on f2ada6a.
 
 .. figure:: plots/noise.png
 
    Output noise density at tt beside the output signal at the test level, transistors with
-   the extracted core, from the dr bench of the run on 0c3913c.
+   the extracted core, from the dr bench of the run on f2ada6a.
 
 Open items
 ----------
 
-The run on 0c3913c ends SIGNOFF OPEN with 24 of 25 rows met. What is open stands in
-signoff/pending:
+The run on f2ada6a met 24 of 26 rows. The start-up row had no value at slow_cold there,
+which 394810c mends. What is open stands in signoff/pending:
 
-- dr: 37.4 dB at slow_cold, 37.7 dB at tt and 38.0 dB at fast_hot against at least 40 dB.
-  Three attempts are recorded in the failure notes, and the best figure so far is 38.7 dB
-  at tt, with THD at 0.87 %.
+- dr: 38.1 dB at slow_cold, 38.4 dB at tt and 38.6 dB at fast_hot against at least
+  40 dB. The levers tried are in the failure notes, and the noise by device group is in
+  the noise budget (doc/noise_budget.rst).
 - mirror_mismatch, a row of our own: carrier_b falls up to 0.03 UT under its window in 3
   of 30 mismatch samples at tt.
 

@@ -557,7 +557,8 @@ cases it found, and what covers each now:
        VG follow VDD while the integrator capacitors returned to VSS.
      - serious
      - The capacitors return to R0, the pseudo-ground that VG and RK follow. The greatest
-       IOUT per mV from 100 Hz to 10 kHz is now PSR_FIGURES on the extraction.
+       IOUT per mV from 100 Hz to 10 kHz is now 11.7 to 12.6 pA per mV on the
+       extraction (run on f2ada6a), against 0.64 to 0.95 nA per mV before.
      - The psr bench and its row, at most 30 pA per mV at every corner; startup with the
        new return.
    * - D2
@@ -578,8 +579,7 @@ cases it found, and what covers each now:
        Taken back: the conveyor on INNA (THD 0.73 %), the gyrator drains on IN (G* out
        of saturation at fast_hot), the conveyor ratio 4 (no operating point at tt and
        slow_cold) and a larger copy in the bias block (operating points lost at
-       slow_cold). dr is DR_FIGURES, so
-       the row stays open.
+       slow_cold). dr is 38.1 to 38.6 dB (run on f2ada6a), so the row stays open.
      - dr at every corner on the extraction; make noise-budget.
    * - D4
      - No start-up case was asymmetric and no bias ramp was run.
@@ -589,7 +589,8 @@ cases it found, and what covers each now:
        follower was needed. The starts are now held by sources that let go after 2 ms,
        because ngspice's transient op ignores .ic and several cases had started
        elsewhere than they claimed.
-     - startup at every corner, twelve cases (STARTUP_FIGURES).
+     - startup at every corner, twelve cases: worst 6.81 ms at tt, 8.28 ms at slow_cold
+       and 5.38 ms at fast_hot, each the 3 ms bias ramp.
    * - D5
      - The next channel's input is biased by a fixed 5.16 nA.
      - moderate
@@ -609,7 +610,8 @@ cases it found, and what covers each now:
    * - D8
      - THD's second harmonic is about 15 times abstol.
      - minor
-     - The thd deck was run once at tt with abstol 1e-13 on the extracted core of
-       98b428b, whose core is today's (a copy of the bench's deck, 2 min 22 s): 0.3251 % against 0.3284 % at
-       1e-12, so the figure moves by 1 % of itself. The run did not stop.
+     - The thd deck of the run on b5e7dc8 was run once more at tt with abstol 1e-13,
+       in a copy of the bench's folder: 0.3195 % against the bench's 0.3270 % at 1e-12,
+       so the figure moves by 2 % of itself. The run did not stop (8 min against about
+       2 min, on a loaded machine).
      - Recorded here; abstol stays at 1e-12 for the transients of the start-up bench.

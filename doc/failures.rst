@@ -737,7 +737,9 @@ measured 959 pA per mV at tt (schematic, on 4ddfce7 with the bench added), 30 ti
 row. With the capacitors returned to VDD it fell to 6.9, 6.7 and 7.4 pA per mV at tt,
 slow_cold and fast_hot (schematic, on 27320d6), and the dr and thd benches did not move.
 The capacitors now return to R0, the pseudo-ground that VG and RK follow, which also takes
-the noise of the R0 reference out of every carrier (below).
+the noise of the R0 reference out of every carrier (below). On the extraction the psr
+bench gives 12.6, 11.8 and 11.7 pA per mV at tt, slow_cold and fast_hot (the run on
+f2ada6a).
 
 Dynamic range levers
 --------------------
@@ -778,17 +780,17 @@ diodes 13 %, the R0 and k references 13 %, the bias block and DAC 11 %.
   start takes about 31 ms against the 20 ms start-up row, and XPG with its I_G copies now
   holds about 4 % of the noise.
 
-With the kept changes dr is 38.47 / 38.25 / 38.65 dB on the extraction (make
-noise-budget on 98b428b), 0.84 dB up at the worst corner and 1.75 dB short of the row.
-The core's own devices (capacitor side and k-pair diodes) now carry 55 % of the noise.
+With the kept change dr is 38.36 / 38.13 / 38.56 dB on the extraction (make
+noise-budget on b5e7dc8), 0.72 dB up at the worst corner and 1.87 dB short of the row.
+The core's own devices (capacitor side and k-pair diodes) now carry 54 % of the noise.
 The row stays open with its best figure.
 
 What 46 dB would need
 ---------------------
 From that budget the core's own shot noise alone allows about 41 dB at this m and 12 pF.
 At fixed f0 the capacitance and every current scale together, and dr grows with the
-square root of the scale, so 46 dB needs the other 45 % removed and the scale raised
-about 3.2 times: 39 pF a capacitor (about 26,000 um2 of MIM each, against 8,000 now) and
+square root of the scale, so 46 dB needs the other 46 % removed and the scale raised
+about 3.3 times: 40 pF a capacitor (about 26,000 um2 of MIM each, against 8,000 now) and
 roughly 1.1 uA of supply current, twice the specification's 0.5 uA. A larger m is the
 other way, about 0.8 dB for each 10 %, bounded by THD and by the class-A limit of the
 k pairs.
@@ -811,3 +813,36 @@ multiplies the discharge mirrors' error into B's gyrator carrier. Three attempts
   eight samples to free the machine for the full run.
 
 The item stays open until the mirrors' error reaches B's carrier with less gain.
+
+Start-up cases that did not start where they said
+-------------------------------------------------
+With five more cases, the start-up deck's .ic proved unreliable. Where the held operating
+point does not converge, ngspice falls back to a transient operating point that ignores
+.ic: case 10 at slow_cold started with A at 0.22 V instead of 1.08 V, and cases 7, 11 and
+12 began with the capacitors at a few millivolts at every corner, yet every case printed
+a settling time. Two current sources now hold the capacitor nodes through 100 Ohm and let
+go at the case's origin, and a case whose capacitor is more than 1 mV from its start at
+release, or whose IOUT still moves over the last 0.5 ms of the hold, is not judged. In
+the first CI run on b5e7dc8 the release took 1 us, and case 4 at tt stopped at the
+release with "timestep too small" at IIN. With a 20 us release, the CI run on 9aefb4c
+passed that case and stopped case 2 at slow_cold in the same way, which then settled in
+3.29 ms with a 100 us release, run alone. Which case stops moves with any change to the
+run, so a case that stops now runs once more at half the maximum step, and a second stop
+is not judged.
+
+Power-up through the high clamps
+--------------------------------
+With the capacitors on R0 they rise with the supply, so the idd bench's power-up starts
+with both integrators near VDD and passes through the high clamps. With second-order Gear
+it stopped at 1.93 ms with "timestep too small" in the full run on 24e58d4, as the
+start-up deck did before it took backward Euler. The idd deck now integrates by backward
+Euler too, and gives 0.334 uA on that netlist.
+
+Planted faults drawn side by side
+---------------------------------
+In the first CI run on b5e7dc8 the fault k_reference_unit was not judged: its layout
+build stopped in the kit's PCell library with "No such file or directory:
+/tmp/bondpad_code_pre.py". The library writes each preprocessed module to the temporary
+folder under a fixed name and deletes it after loading, and the sign-off builds the two
+circuit faults at once, so one build deleted the other's file. Every KLayout run of the
+Makefile now has a temporary folder inside its own checkout.

@@ -67,42 +67,48 @@ recovers in a few milliseconds at every corner.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/wailog.toml` on commit 0c3913c
-(2026-12-21), which ended SIGNOFF OPEN with 24 of 25 rows met and both planted circuit
-faults caught. The resonator core is simulated from the C-only extraction of its drawn
-layout, and the other blocks from their schematics with estimated wire loads between
-them. The model rows compare the Verilog-A model with those transistors. Rows that are
-missed stand in `signoff/pending` with their reasons. doc/datasheet.rst gives the same
-run as a datasheet.
+Every figure below comes from `signoff run signoff/wailog.toml` in `.ci/run` on a clean
+clone of commit f2ada6a (2026-12-21). That run ended SIGNOFF FAIL: dr is open as listed in
+`signoff/pending`, and the start-up row gave no value at slow_cold, where case 2 stopped
+with "timestep too small", ran again at half the step and settled in 3.21 ms, but the
+runner took the first stop's message for the case's failure. With that mended (394810c),
+`signoff sim signoff/wailog.toml startup --corner slow_cold` gives the slow_cold figure
+below. Both planted circuit faults were caught. The resonator core is simulated from the C-only
+extraction of its drawn layout, and the other blocks from their schematics with
+estimated wire loads between them. The model rows compare the Verilog-A model with those
+transistors. Rows that are missed stand in `signoff/pending` with their reasons.
+doc/datasheet.rst gives the same run as a datasheet.
 
 | row | limit | worst | where | least | greatest | status |
 |---|---|---|---|---|---|---|
-| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.34 dB | tt | | | met |
-| main | >= 10 dB | 13.50 dB | fast_hot | 13.50 dB | 18.52 dB | met |
-| fc_trimmed | <= 3 % | 0.91 % | slow_cold | 0.16 % | 0.91 % | met |
-| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.11 % | sample 19 | 0.01 % | 1.11 % | met |
-| fc_untrimmed, code 16 | reported | | | 945 Hz | 1212 Hz | reported |
+| main_tt, selectivity 1 kHz over 4 kHz | >= 10 dB | 17.38 dB | tt | | | met |
+| main | >= 10 dB | 13.51 dB | fast_hot | 13.51 dB | 18.54 dB | met |
+| fc_trimmed | <= 3 % | 0.86 % | slow_cold | 0.16 % | 0.86 % | met |
+| fc_trimmed_mismatch, 30 samples | <= 3 % | 1.12 % | sample 19 | 0.00 % | 1.12 % | met |
+| fc_untrimmed, code 16 | reported | | | 945 Hz | 1213 Hz | reported |
 | fc_untrimmed_mismatch | reported | | | 967 Hz | 1134 Hz | reported |
-| trim_below | >= 8 % | 21.0 % | fast_hot | 21.0 % | 39.6 % | met |
+| trim_below | >= 8 % | 21.0 % | fast_hot | 21.0 % | 39.7 % | met |
 | trim_below_mismatch | >= 8 % | 27.4 % | sample 7 | 27.4 % | 38.2 % | met |
-| trim_above | >= 8 % | 26.3 % | slow_cold | 26.3 % | 60.7 % | met |
+| trim_above | >= 8 % | 26.4 % | slow_cold | 26.4 % | 60.8 % | met |
 | trim_above_mismatch | >= 8 % | 29.3 % | sample 18 | 29.3 % | 51.5 % | met |
 | q_trimmed | 1.7 to 2.3 | 1.85 | fast_hot | 1.85 | 2.14 | met |
-| thd | <= 1 % | 0.35 % | slow_cold | 0.30 % | 0.35 % | met |
-| dr | >= 40 dB | 37.4 dB | slow_cold | 37.4 dB | 38.0 dB | open |
+| thd | <= 1 % | 0.35 % | slow_cold | 0.29 % | 0.35 % | met |
+| dr | >= 40 dB | 38.1 dB | slow_cold | 38.1 dB | 38.6 dB | open |
 | idd | <= 0.5 uA | 0.328 uA | tt | | | met |
-| drift | <= 5 % | 1.68 % | fast_hot | 0.15 % | 1.68 % | met, and the 2 % stretch goal too |
-| stability | >= 45 deg | 58.7 deg | fast_hot | 58.7 deg | 59.8 deg | met |
-| startup | <= 20 ms | 5.80 ms | slow_cold | 3.89 ms | 5.80 ms | met, all seven cases at every corner |
-| model_fc | <= 2 % | 1.34 % | fast_hot | 0.61 % | 1.34 % | met |
+| drift | <= 5 % | 1.67 % | fast_hot | 0.22 % | 1.67 % | met, and the 2 % stretch goal too |
+| stability | >= 45 deg | 47.6 deg | fast_hot | 47.6 deg | 48.9 deg | met |
+| startup | <= 20 ms | 8.28 ms | slow_cold | 5.38 ms | 8.28 ms | met, all twelve cases at every corner (slow_cold from the start-up bench on 394810c) |
+| model_fc | <= 2 % | 1.33 % | fast_hot | 0.56 % | 1.33 % | met |
 
-The start-up bench has run its seven cases side by side since 0544add, after the single
-deck neared the sign-off's 30 minutes a run. `.ci/run` on 0544add gives the same 4.45 ms,
-5.80 ms and 3.89 ms, and every other figure of the table unchanged, in 1478 s.
+The integrator capacitors now return to R0. Against the cut with them on VSS (full run on
+0c3913c), dr rose 0.6 to 0.7 dB, supply rejection came into its row, and the
+least phase margin fell from 58.7 to 47.6 degrees, still above its 45. The `.ci/run` on
+f2ada6a took 1769 s on this machine, with twelve start-up cases.
 
-The dynamic range stays open with its three recorded attempts (failure notes). The
-mismatch samples are drawn at tt with seeds 1 to 30, and the trim bench starts every deck
-from the operating point at code 16 of its own sample.
+The dynamic range stays open with its best figure and the levers tried (failure notes,
+"Dynamic range levers"), and doc/noise_budget.rst gives its noise by device group. The
+mismatch samples are drawn at tt with seeds 1 to 30, and the trim bench starts every
+deck from the operating point at code 16 of its own sample.
 
 The rows of our own hold the operating point that every figure assumes:
 
@@ -112,31 +118,33 @@ The rows of our own hold the operating point that every figure assumes:
 | carrier_b | -1.504 to -1.140 UT | -1.405 UT | -1.360 UT | met |
 | input_level (V_X) | 0.35 to 0.75 V | 0.452 V | 0.637 V | met |
 | preamp_dc | <= 412 pA | 48 pA | 137 pA | met |
-| output_dc | <= 2.06 nA | 0.002 nA | 0.390 nA | met |
-| saturation | >= 5 UT | 5.80 UT | 7.14 UT | met |
+| output_dc | <= 2.06 nA | 0.002 nA | 0.389 nA | met |
+| saturation | >= 5 UT | 5.80 UT | 7.13 UT | met |
 | dac_monotonic | 1 | 1 | 1 | met |
 | dac_span | 2.065 to 2.149 | 2.107 | 2.108 | met |
+| psr, IOUT per mV of supply ripple | <= 30 pA/mV | 11.7 pA/mV | 12.6 pA/mV | met |
 | model_k | 7.6 to 8.8 | 8.222 | 8.283 | met |
 
 The model bench takes the model's parameters from block simulations at each corner: the
 bias block and the trim DAC over 32 codes, the drawn core with its own conveyor, the
 conveyor and the output mirror alone, and the extracted capacitor nets. It then sweeps
-the model and the transistor channel at code 16. The model's centre frequency lies 0.61 %,
-0.74 % and 1.34 % above the transistors' at tt, slow_cold and fast_hot, mostly because it
+the model and the transistor channel at code 16. The model's centre frequency lies 0.56 %,
+0.76 % and 1.33 % above the transistors' at tt, slow_cold and fast_hot, mostly because it
 leaves out the device capacitance on the capacitor nets. The planted fault
 k_reference_unit leaves one of the k reference's eight sink units out, so k falls to 7.20
 at tt and model_k catches it. The other circuit fault, second_damping_unit, is caught by
 carrier_b.
 
-The saturation row runs at code 16. `make crossings` on daa1161 (the circuit has not changed since) also runs the op at ff,
-1.08 V and 70 C on codes 0 and 31, where the least margin is 5.04 UT (doc/crossings.rst).
+The saturation row runs at code 16. `make crossings` on daa1161 also runs the op at ff,
+1.08 V and 70 C on codes 0 and 31, where the least margin was 5.04 UT (doc/crossings.rst);
+it has not been rerun since the capacitors moved to R0.
 
-`signoff run signoff/resonator.toml` on commit 152695a signs off the drawn core: zero DRC
-errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of 2.14 at tt,
-2.12 at slow_cold and 1.93 at fast_hot, and the planted layout fault caught. The core
-bench takes its operating point from a 30 ms power-up transient, because ngspice's
-homotopies fail on the core alone with the high clamps' latches. The core measures
-310 um x 393 um. The kit's own KLayout LVS (`make lvs-kit`) matches too.
+`signoff run signoff/resonator.toml` in the same `.ci/run` signs off the drawn core: zero
+DRC errors in the kit's KLayout deck, an LVS match, a C-only extraction, core_q of
+2.14, 2.12 and 1.93 at tt, slow_cold and fast_hot, 3.25 pF of wiring, and the planted layout fault caught. The core bench takes its operating point
+from a 30 ms power-up transient, because ngspice's homotopies fail on the core alone with
+the high clamps' latches. The core measures 310 um x 393 um and the layout script reads
+every device from the netlists. The kit's own KLayout LVS (`make lvs-kit`) matches too.
 
 ## Commands
 
