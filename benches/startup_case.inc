@@ -52,7 +52,7 @@ set supply = $&supply_now
 * both capacitors from VSS to VDD. 8 and 9: A at VSS, B 1.0 and 1.4 UT above its operating
 * point, at or under the trip of its high clamp, while A's k pair pulls the shared RK down.
 * 10: A at VDD, B at VSS.
-* Event starts hold both capacitors at VSS for 1 us only and count from time 0. 6: unpowered,
+* Event starts hold both capacitors at VSS for 1 us, let go by 21 us, and count from time 0. 6: unpowered,
 * supply ramp over 1 ms. 7: bias current 1 ms late. 11 and 12: as 7, the bias rising over
 * 0.1 ms and 3 ms. An unbiased channel costs several times the simulation time of a biased
 * one, so these do not wait out the long hold.
