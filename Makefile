@@ -66,7 +66,6 @@ layout:
 	test -s build/layout/resonator.gds
 
 layout-png: layout
-	mkdir -p build/klayout-tmp
 	$(KLAYOUT) -rd gds=build/layout/resonator.gds -rd png=doc/resonator_layout.png -r layout/render.py
 
 # The kit's own LVS on the same GDS. run_lvs.py exits 0 on a mismatch too, so its log decides.

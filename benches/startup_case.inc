@@ -5,9 +5,10 @@
 
 * CAPACITOR HOLD
 * Each capacitor is held at its start voltage through 100 Ohm until release, then let go
-* over 20 us. A release within 1 us stopped case 4 at tt with "timestep too small". A hold by .ic fails where the held operating point does not converge (case 10
-* at slow_cold, case 4 at fast_hot): ngspice falls back to a transient op that ignores .ic,
-* and case 10 started with A at 0.22 V instead of 1.08 V. The hold elements act through that
+* over 20 us. A release within 1 us stopped case 4 at tt with "timestep too small". A hold
+* by .ic fails where the held operating point does not converge (case 10 at slow_cold,
+* case 4 at fast_hot): ngspice falls back to a transient op that ignores .ic, and case 10
+* started with A at 0.22 V instead of 1.08 V. The hold elements act through that
 * fallback too. The state that the fallback leaves takes about 1.1 ms to settle under the
 * hold (case 10 at slow_cold), so the hold lasts 2 ms and its last 0.5 ms is checked. The
 * hold also takes in the trim register's 1 us power-up edge, which the op does not see.
@@ -52,8 +53,8 @@ set supply = $&supply_now
 * both capacitors from VSS to VDD. 8 and 9: A at VSS, B 1.0 and 1.4 UT above its operating
 * point, at or under the trip of its high clamp, while A's k pair pulls the shared RK down.
 * 10: A at VDD, B at VSS.
-* Event starts hold both capacitors at VSS for 1 us, let go by 21 us, and count from time 0. 6: unpowered,
-* supply ramp over 1 ms. 7: bias current 1 ms late. 11 and 12: as 7, the bias rising over
+* Event starts hold both capacitors at VSS for 1 us, let go by 21 us, and count from
+* time 0. 6: unpowered, supply ramp over 1 ms. 7: bias current 1 ms late. 11 and 12: as 7, the bias rising over
 * 0.1 ms and 3 ms. An unbiased channel costs several times the simulation time of a biased
 * one, so these do not wait out the long hold.
 * The maximum step is 1 us, a quarter of the conveyor loop's time constant (crossover
